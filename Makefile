@@ -1,0 +1,44 @@
+# Mitpix make targets
+
+CONFIG := signoff/mitpix.toml
+PYTHON ?= python3
+BENCHES := noise threshold count baseline wake power stability startup
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all netlist typical corners check signoff mc layout trim datasheet clean
+
+all: typical
+
+# Netlist the xschem leaf cells
+netlist:
+	tools/netlist.sh
+
+# Whole channel at tt: threshold and the two counts
+typical: netlist
+	signoff sim $(CONFIG) threshold --corner tt
+	signoff sim $(CONFIG) count --corner tt
+
+# Every bench at every corner of the specification
+corners: netlist
+	@for bench in $(BENCHES); do \
+	    echo "corners: $$bench"; \
+	    signoff sim $(CONFIG) $$bench || exit 1; \
+	done
+
+# Unit tests of the bench measurements
+check:
+	$(PYTHON) -m pytest -v tests
+
+# Whole sign-off run on each configuration
+signoff: netlist
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "signoff: $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+mc layout trim datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build spec

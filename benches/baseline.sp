@@ -1,0 +1,33 @@
+* Mitpix baseline: shaper output against leakage
+
+.param ileak=1p
+.include $ROOT/benches/common.inc
+.include $ROOT/design/core.spice
+.include $ROOT/design/channel.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+VTP tp_src 0 0.1
+VPD pd_src 0 0
+VRST rst_src 0 0
+
+.control
+set num_threads=1
+
+* operating point at 1 pA
+op
+let baseline = v(xdut.sh2)
+set baseline_1p = "$&baseline"
+let headroom = (v(in) - v(xdut.csaout))*1000
+set csa_headroom_mv = "$&headroom"
+
+* operating point at 60 pA
+alterparam ileak = 60p
+reset
+op
+let baseline_1p = $baseline_1p
+let baseline_60p = v(xdut.sh2)
+let shift_mv = abs(baseline_60p - baseline_1p)*1000
+let csa_headroom_mv = $csa_headroom_mv
+print baseline_1p baseline_60p shift_mv csa_headroom_mv
+.endc
+.end

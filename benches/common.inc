@@ -1,0 +1,48 @@
+* Mitpix bench environment
+
+* global threshold, set once at tt for 0.5 fC and held everywhere
+.param vthr_level=0.9143
+.param vbl_level=0.9
+
+* test capacitor as drawn (one 3.4 um MIM unit), pin drive
+.param cinj=25.2f
+.param rpin=1k
+.param tedge=5n
+.param code=32
+.param ileak_ac=1
+
+* supply and references through their source impedance
+VDD vdd 0 {vdd}
+VBLS vbl_src 0 {vbl_level}
+RVBL vbl_src vbl 1k
+VTHS vthr_src 0 {vthr_level}
+RVTH vthr_src vthr 1k
+
+* detector: pixel, bond and pad, leakage
+Cpix in 0 700f
+Cpad in 0 200f
+Ileak 0 in dc {ileak} ac {ileak_ac}
+
+* trim code held on pins
+VT5 trim5_src 0 {vdd*(floor(code/32)-2*floor(code/64))}
+VT4 trim4_src 0 {vdd*(floor(code/16)-2*floor(code/32))}
+VT3 trim3_src 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VT2 trim2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VT1 trim1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VT0 trim0_src 0 {vdd*(code-2*floor(code/2))}
+RT5 trim5_src trim5 {rpin}
+RT4 trim4_src trim4 {rpin}
+RT3 trim3_src trim3 {rpin}
+RT2 trim2_src trim2 {rpin}
+RT1 trim1_src trim1 {rpin}
+RT0 trim0_src trim0 {rpin}
+
+* test pulse, power-down and reset drivers
+RTP tp_src tp 50
+RPD pd_src pd {rpin}
+RRST rst_src rst {rpin}
+
+* the channel, its HIT into a counter flip-flop
+xdut in tp hit vthr vbl trim5 trim4 trim3 trim2 trim1 trim0 pd rst vdd 0 channel
+xcount hit count_d 0 0 vdd vdd count_q sky130_fd_sc_hd__dfxtp_1
+xcountinv count_q 0 0 vdd vdd count_d sky130_fd_sc_hd__inv_1

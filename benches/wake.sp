@@ -1,0 +1,60 @@
+* Mitpix wake: baseline and hits after power-down
+
+.param ileak=60p
+.param asleep=1
+.include $ROOT/benches/common.inc
+.include $ROOT/design/core.spice
+.include $ROOT/design/channel.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* PD high for 100 us, RST falls 5 us after PD
+VPD pd_src 0 pwl(0 {vdd*asleep} 100u {vdd*asleep} {100u+tedge} 0)
+VRST rst_src 0 pwl(0 {vdd*asleep} 105u {vdd*asleep} {105u+tedge} 0)
+
+* twenty 1 fC pulses from 40 us after PD falls
+VTP tp_src 0 pwl(0 0.1 140u {0.1+0*1e-15/cinj}
++ {140u+tedge} {0.1+1*1e-15/cinj} 150u {0.1+1*1e-15/cinj}
++ {150u+tedge} {0.1+2*1e-15/cinj} 160u {0.1+2*1e-15/cinj}
++ {160u+tedge} {0.1+3*1e-15/cinj} 170u {0.1+3*1e-15/cinj}
++ {170u+tedge} {0.1+4*1e-15/cinj} 180u {0.1+4*1e-15/cinj}
++ {180u+tedge} {0.1+5*1e-15/cinj} 190u {0.1+5*1e-15/cinj}
++ {190u+tedge} {0.1+6*1e-15/cinj} 200u {0.1+6*1e-15/cinj}
++ {200u+tedge} {0.1+7*1e-15/cinj} 210u {0.1+7*1e-15/cinj}
++ {210u+tedge} {0.1+8*1e-15/cinj} 220u {0.1+8*1e-15/cinj}
++ {220u+tedge} {0.1+9*1e-15/cinj} 230u {0.1+9*1e-15/cinj}
++ {230u+tedge} {0.1+10*1e-15/cinj} 240u {0.1+10*1e-15/cinj}
++ {240u+tedge} {0.1+11*1e-15/cinj} 250u {0.1+11*1e-15/cinj}
++ {250u+tedge} {0.1+12*1e-15/cinj} 260u {0.1+12*1e-15/cinj}
++ {260u+tedge} {0.1+13*1e-15/cinj} 270u {0.1+13*1e-15/cinj}
++ {270u+tedge} {0.1+14*1e-15/cinj} 280u {0.1+14*1e-15/cinj}
++ {280u+tedge} {0.1+15*1e-15/cinj} 290u {0.1+15*1e-15/cinj}
++ {290u+tedge} {0.1+16*1e-15/cinj} 300u {0.1+16*1e-15/cinj}
++ {300u+tedge} {0.1+17*1e-15/cinj} 310u {0.1+17*1e-15/cinj}
++ {310u+tedge} {0.1+18*1e-15/cinj} 320u {0.1+18*1e-15/cinj}
++ {320u+tedge} {0.1+19*1e-15/cinj} 330u {0.1+19*1e-15/cinj}
++ {330u+tedge} {0.1+20*1e-15/cinj}))
+
+.control
+set num_threads=1
+
+* settled baseline with the channel awake
+alterparam asleep = 0
+reset
+op
+let baseline = v(xdut.sh2)
+set settled = "$&baseline"
+
+* wake sequence
+alterparam asleep = 1
+reset
+save v(hit) v(vdd) v(xdut.sh2)
+tran 10n 335u 0 50n
+meas tran supply find v(vdd) at=50u
+meas tran baseline_20us find v(xdut.sh2) at=120u
+let settled = $settled
+let settle_error_mv = abs(baseline_20us - settled)*1000
+
+print settled baseline_20us settle_error_mv
+wrdata hit.data v(hit)
+.endc
+.end
