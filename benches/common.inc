@@ -1,7 +1,7 @@
 * Mitpix bench environment
 
 * global threshold, set once at tt for 0.5 fC and held everywhere
-.param vthr_level=0.9143
+.param vthr_level=0.9141
 .param vbl_level=0.9
 
 * test capacitor as drawn (one 3.4 um MIM unit), pin drive
