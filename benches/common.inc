@@ -9,10 +9,12 @@
 .param rpin=1k
 .param tedge=5n
 .param code=32
+.param supply_start=1
+.param supply_ramp=1n
 .param ileak_ac=1
 
 * supply and references through their source impedance
-VDD vdd 0 {vdd}
+VDD vdd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 VBLS vbl_src 0 {vbl_level}
 RVBL vbl_src vbl 1k
 VTHS vthr_src 0 {vthr_level}

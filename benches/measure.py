@@ -112,6 +112,8 @@ def main(argv=None):
     settle.add_argument("--event", nargs=4, type=float, action="append", required=True,
                         metavar=("START", "STOP", "FINAL_FROM", "FINAL_TO"))
     settle.add_argument("--tolerance", type=float, default=0.05)
+    settle.add_argument("--columns", type=int, default=1,
+                        help="vectors in the file; the worst of them is reported")
     settle.add_argument("--least", type=float, required=True)
     settle.add_argument("--name", required=True)
 
@@ -126,13 +128,15 @@ def main(argv=None):
             for label, (start, stop) in zip(args.label, args.window):
                 print(f"{label} = {rising_edges(times, values, level, start, stop)}")
         else:
-            times, (values,) = read_wrdata(args.file, 1)
+            times, columns = read_wrdata(args.file, args.columns)
             worst = 0.0
-            for start, stop, final_from, final_to in args.event:
-                final = mean_between(times, values, final_from, final_to)
-                delay = settle_time(times, values, start, stop, final, args.tolerance, args.least)
-                print(f"settle after {start * 1e6:g} us: final {final:.4g}, {delay * 1e6:.4g} us")
-                worst = max(worst, delay)
+            for number, values in enumerate(columns, 1):
+                for start, stop, final_from, final_to in args.event:
+                    final = mean_between(times, values, final_from, final_to)
+                    delay = settle_time(times, values, start, stop, final, args.tolerance, args.least)
+                    print(f"settle of vector {number} after {start * 1e6:g} us: "
+                          f"final {final:.4g}, {delay * 1e6:.4g} us")
+                    worst = max(worst, delay)
             print(f"{args.name} = {worst * 1e6:.6g}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)

@@ -109,3 +109,28 @@ def test_unequal_labels_and_windows_fail():
     code = measure.main(["edges", case("hit_three_pulses.data"), "--level", "0.9",
                          "--window", "0", "1", "--window", "1", "2", "--label", "hits"])
     assert code == 1
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_settle_command_reports_the_worse_vector(tmp_path, capsys, slow_first):
+    times = [k * 1e-7 for k in range(1001)]
+    fast = [1.0 - math.exp(-t / (1e-6 / math.log(20))) for t in times]
+    slow = [1.0 - math.exp(-t / (4e-6 / math.log(20))) for t in times]
+    first, second = (slow, fast) if slow_first else (fast, slow)
+    path = tmp_path / "two.data"
+    with open(path, "w") as handle:
+        for t, a, b in zip(times, first, second):
+            handle.write(f" {t:.9e}  {a:.9e}  {t:.9e}  {b:.9e}\n")
+    code = measure.main(["settle", str(path), "--name", "poweron_us", "--least", "0.1",
+                         "--columns", "2", "--event", "0", "100e-6", "90e-6", "100e-6"])
+    assert code == 0
+    out = capsys.readouterr().out.splitlines()[-1]
+    assert float(out.split("=")[1]) == pytest.approx(4.0, rel=0.03)
+
+
+def test_settle_command_refuses_a_missing_column(tmp_path):
+    path = tmp_path / "one.data"
+    write_trace(path, [0, 1e-6, 2e-6], [0, 1, 1])
+    code = measure.main(["settle", str(path), "--name", "x", "--least", "0.1",
+                         "--columns", "2", "--event", "0", "2e-6", "1e-6", "2e-6"])
+    assert code == 1

@@ -1,0 +1,22 @@
+* Mitpix power-on: always-on reference and feedback gate line after the supply ramps
+
+.param ileak=60p
+.include $ROOT/benches/common.inc
+.include $ROOT/design/core.spice
+.include $ROOT/design/channel.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supply ramps in 10 us with PD and RST held high, as at power-on
+.param supply_start=0
+.param supply_ramp=10u
+VTP tp_src 0 0.1
+VPD pd_src 0 pwl(0 0 {supply_ramp} {vdd})
+VRST rst_src 0 pwl(0 0 {supply_ramp} {vdd})
+
+.control
+set num_threads=1
+save v(xdut.iaon) v(xdut.xcore.xcsa.vg)
+tran 100n 5m 0 2u
+wrdata settle.data v(xdut.iaon) v(xdut.xcore.xcsa.vg)
+.endc
+.end

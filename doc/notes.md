@@ -1,0 +1,27 @@
+# Design notes
+
+Each entry is a failure met while the channel was built, with its cause and the fix.
+
+## Charge amplifier gain below 60 dB
+
+The first input stage (input and cascode at L = 0.5 um, single NMOS load) gave 40 dB of open-loop gain at 60 pA. The input device had only 0.3 V across it, so its output conductance was 155 uS, and the load sat at the edge of saturation. The fix is a cascoded NMOS load biased from its own wide-swing diode, a 2 um cascode and a 0.7 um input device with about 0.3 V to 0.45 V across it. The gain is now 62 to 66 dB at 1 to 160 pA (tt, stand-in shaper).
+
+## Gain lost while the output walks down after reset
+
+With RST high the output sits at the input level (about 1.18 V), and after RST falls it walks down at the leakage rate (14 ms at 1 pA). The first cut left the cascode with 0.2 V there, so the gain fell to 40 dB and a 1 fC pulse in the walk-down gave only 14 mV at the comparator. The wake bench counted 18 of 20 pulses at 1 pA. The cascode bias diode was shortened (L = 10 um to 6 um), which puts the input device drain near 1.5 V. The gain at the input level is now 47 dB and all 20 pulses count.
+
+## Filtered bias lines too slow after power-down
+
+The cascode and load-cascode gate lines carry 3 pF and 1.8 pF of filter capacitance and are fed from 1 uA. In power-down the first floated to VDD and the second to ground, so after PD fell they took more than 5 us to come back. The load was off when RST fell, the output hit the rail, the shaper saturated and the comparator fired. Two changes fixed it: a PMOS (not NMOS) switch shorts the load-cascode filter in reset, since that line sits near 1.1 V, and a 100 nA always-on current keeps the cascode diode biased in power-down, so both lines start near their levels. The baseline is now within 0.5 mV 20 us after PD falls (tt).
+
+## Bias noise through the cascode gates
+
+The first noise run gave 176 e- at tt, dominated by the bias reference. The load gate line was filtered, but the two cascode gate lines were not (or only at 80 kHz), and the short input device (output resistance about 17 kohm) lets the PMOS cascode gate noise through. Both cascode lines now have 5 Mohm filters (about 10 to 15 kHz), and the ENC fell to 110 e-. The remaining share of the bias is still a third of the total.
+
+## Loop gain polluted by the environment channel
+
+The stability bench first gave an open-loop csa crossover at 55 MHz one way and 4.6 MHz another. The shared bench environment drives its own channel with a 1 A AC leakage source, and that channel couples into the loop under test through the shared VBL, TP, PD and RST nets. A `.param` placed before the include was overridden by the include. The stability bench now sets the environment's AC source to zero after the include, and the two methods agree.
+
+## Loop-gain method
+
+The feedback loops of the charge amplifier and of the first shaper stage close inside their cells, so no series source can be placed in them. Each loop gain is the forward gain, taken from the closed loop, times the feedback ratio, taken with the amplifier output held by a source through 1 F (which keeps the operating point). Holding the amplifier input for the forward gain gave inconsistent results and is not used.
