@@ -5,7 +5,7 @@ PYTHON ?= python3
 BENCHES := noise threshold count baseline wake power stability startup
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlist typical corners check signoff mc layout trim datasheet clean
+.PHONY: all netlist typical corners check signoff results mc layout trim datasheet clean
 
 all: typical
 
@@ -25,9 +25,15 @@ corners: netlist
 	    signoff sim $(CONFIG) $$bench || exit 1; \
 	done
 
-# Unit tests of the bench measurements
-check:
-	$(PYTHON) -m pytest -v tests
+# Unit tests of the bench measurements, in a private environment
+VENV := build/venv
+$(VENV)/stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+check: $(VENV)/stamp
+	$(VENV)/bin/python -m pytest -v tests
 
 # Whole sign-off run on each configuration
 signoff: netlist
@@ -36,6 +42,10 @@ signoff: netlist
 	    echo "signoff: $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# Per-corner table of the last sign-off run
+results:
+	$(PYTHON) tools/results_table.py
 
 mc layout trim datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -24,4 +24,13 @@ The stability bench first gave an open-loop csa crossover at 55 MHz one way and 
 
 ## Loop-gain method
 
-The feedback loops of the charge amplifier and of the first shaper stage close inside their cells, so no series source can be placed in them. Each loop gain is the forward gain, taken from the closed loop, times the feedback ratio, taken with the amplifier output held by a source through 1 F (which keeps the operating point). Holding the amplifier input for the forward gain gave inconsistent results and is not used.
+The feedback loops of the charge amplifier and of the first shaper stage close inside their cells, so no series source can be placed in them. Each loop gain is the forward gain, taken in the closed loop with a current driven into IN, times the feedback ratio, taken with the amplifier output held by a source through 1 F (which keeps the operating point of the closed loop). The first shaper stage gives 73 degrees this way at tt, against 70 degrees from a series probe at its input gate in a test copy of the cell.
+
+## Wake at the slow cold and fast hot corners
+
+The wake rows pass at tt and miss at both extremes (`signoff run`, schematic). The runs were read node by node:
+
+- At ff_hot (1.9 V, 70 C) the input sits at VDD - 0.46 V, and in reset the output equals the input. The input device and the cascode then share 0.48 V with saturation voltages of 0.21 V and 0.32 V, so the gain falls to 29 dB and a 1 fC pulse in the walk-down gives 5 mV at the comparator. At 1 pA the output walks down only with the pulses, and 9 of 20 count.
+- At ss_cold (1.7 V, -40 C) the cascode bias puts the input device drain at 1.55 V, 0.15 V below the supply, so the input device is in triode after the wake. The loop then recovers slowly, the shaper baseline is 16 mV off 20 us after PD falls and one HIT fires.
+
+Attempt 1 (recorded here, not kept): the cascode bias diode was given the current density of the cascode and its source was lowered by a 115 kohm resistor carrying 2.2 uA, to hold the input device at 0.25 V at every corner. The reset-state gain rose to 55 dB at ss_cold but stayed at 29 dB at ff_hot (the cascode saturation voltage of 0.32 V is the limit), and the normal gain at tt fell to 57.8 dB against the 60 dB row. The change was reverted. The telescopic cascode cannot hold both devices in saturation with the output at the input level at ff_hot, so the next attempt has to change the reset level of the output or the amplifier topology.
