@@ -2,9 +2,6 @@
 
 .param ileak=1p
 .include $ROOT/benches/common.inc
-.include $ROOT/design/core.spice
-.include $ROOT/design/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 VTP tp_src 0 0.1
 VPD pd_src 0 0

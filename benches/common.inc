@@ -1,5 +1,10 @@
 * Mitpix bench environment
 
+* channel and the counter cells
+.include $ROOT/design/core.spice
+.include $ROOT/design/channel.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
 * global threshold, set once at tt for 0.5 fC and held everywhere
 .param vthr_level=0.9141
 .param vbl_level=0.9

@@ -5,9 +5,6 @@
 .param noise_sigma=0
 .param noise_step=10n
 .include $ROOT/benches/common.inc
-.include $ROOT/design/core.spice
-.include $ROOT/design/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * staircase of twenty rising steps, so the pulses carry a net current
 VTP tp_src 0 dc 0.1 ac 1 pwl(0 0.1 10u {0.1+0*qin*1e-15/cinj}

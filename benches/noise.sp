@@ -2,9 +2,6 @@
 
 .param ileak=5p
 .include $ROOT/benches/common.inc
-.include $ROOT/design/core.spice
-.include $ROOT/design/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * one 1 fC test pulse at 2 us
 VTP tp_src 0 dc 0.1 ac 1 pwl(0 0.1 2u 0.1 {2u+tedge} {0.1+1e-15/cinj})

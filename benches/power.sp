@@ -3,9 +3,6 @@
 .param ileak=60p
 .param asleep=0
 .include $ROOT/benches/common.inc
-.include $ROOT/design/core.spice
-.include $ROOT/design/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * 1 fC pulses at 100 kHz
 VTP tp_src 0 pwl(0 0.1 10u {0.1+0*1e-15/cinj}

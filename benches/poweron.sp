@@ -2,9 +2,6 @@
 
 .param ileak=60p
 .include $ROOT/benches/common.inc
-.include $ROOT/design/core.spice
-.include $ROOT/design/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply ramps in 10 us with PD and RST held high, as at power-on
 .param supply_start=0

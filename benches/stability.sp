@@ -6,9 +6,6 @@
 .param r_csa=1e15
 .param r_sh1=1e15
 .include $ROOT/benches/common.inc
-.include $ROOT/design/core.spice
-.include $ROOT/design/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * keep the channel of the environment quiet in AC
 .param ileak_ac=0

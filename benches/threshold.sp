@@ -3,9 +3,6 @@
 .param ileak=60p
 .param qin=0.5
 .include $ROOT/benches/common.inc
-.include $ROOT/design/core.spice
-.include $ROOT/design/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * one test pulse at 2 us, channel active from the start
 VTP tp_src 0 pwl(0 0.1 2u 0.1 {2u+tedge} {0.1+qin*1e-15/cinj})

@@ -3,9 +3,6 @@
 .param ileak=60p
 .param asleep=1
 .include $ROOT/benches/common.inc
-.include $ROOT/design/core.spice
-.include $ROOT/design/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * PD high for 100 us, RST falls 5 us after PD
 VPD pd_src 0 pwl(0 {vdd*asleep} 100u {vdd*asleep} {100u+tedge} 0)

@@ -22,6 +22,22 @@ The first noise run gave 176 e- at tt, dominated by the bias reference. The load
 
 The stability bench first gave an open-loop csa crossover at 55 MHz one way and 4.6 MHz another. The shared bench environment drives its own channel with a 1 A AC leakage source, and that channel couples into the loop under test through the shared VBL, TP, PD and RST nets. A `.param` placed before the include was overridden by the include. The stability bench now sets the environment's AC source to zero after the include, and the two methods agree.
 
+## Bias current drifting over the corners
+
+A plain beta multiplier (equal-threshold devices, current set by the resistor) drifted from -24 % to +29 % over ss_cold and ff_hot. The core now sets an lvt device against two standard-threshold diode units with 56 kohm, so the current is set by the threshold offset and the PTAT term together. The outputs hold within -3 % to +7 % (bias alone, diode loads). The constant-gm property is given up.
+
+## Amplifier noise of a Sallen-Key second stage
+
+A unity-gain Sallen-Key second stage passed the noise of its amplifier output stage and nulling resistor straight to the comparator (about 400 uV rms to 100 MHz). The stage is now RC, unity-gain buffer, RC, so the second RC filters the buffer noise. Its output is a 122 kohm source with 4.1 pF, so comparator kickback must stay small (10 fF V of kickback would move it by about 2.5 mV).
+
+## Logic leakage in power-down
+
+The first comparator leaked about 1 uA in power-down at ff, 70 C, because a `pfet_01v8_lvt` at L = 0.35 um leaks about 0.26 uA per um of width with its gate at its source. Every logic PMOS of the comparator and the trim DAC is now at L = 0.75 um (7.6 nA per um). The reset and power-down switches of the charge amplifier keep L = 0.35 um because their gates sit 0.4 V or more beyond their sources when off.
+
+## Comparator offset above its budget
+
+The comparator input pair and loads are 20 um2 each, but 12 mismatch samples at tt gave 1.26 mV rms against the budget of 1 mV (spread -1.75 to +1.86 mV, well inside the trim range). This was run outside CI on the comparator alone. The full mismatch run (`make mc`) is not built yet.
+
 ## Loop-gain method
 
 The feedback loops of the charge amplifier and of the first shaper stage close inside their cells, so no series source can be placed in them. Each loop gain is the forward gain, taken in the closed loop with a current driven into IN, times the feedback ratio, taken with the amplifier output held by a source through 1 F (which keeps the operating point of the closed loop). The first shaper stage gives 73 degrees this way at tt, against 70 degrees from a series probe at its input gate in a test copy of the cell.
