@@ -32,7 +32,7 @@ A unity-gain Sallen-Key second stage passed the noise of its amplifier output st
 
 ## Logic leakage in power-down
 
-The first comparator leaked about 1 uA in power-down at ff, 70 C, because a `pfet_01v8_lvt` at L = 0.35 um leaks about 0.26 uA per um of width with its gate at its source. Every logic PMOS of the comparator and the trim DAC is now at L = 0.75 um (7.6 nA per um). The reset and power-down switches of the charge amplifier keep L = 0.35 um because their gates sit 0.4 V or more beyond their sources when off.
+The first comparator leaked about 1 uA in power-down at ff, 70 C, because a `pfet_01v8_lvt` at L = 0.35 um leaks about 0.26 uA per um of width with its gate at its source. Every logic PMOS of the comparator and the trim DAC is now at L = 0.75 um (7.6 nA per um). The charge amplifier still uses L = 0.35 um for its reset switch, its filter switches and its own small logic gates. The switches on signal nodes sit at least 0.6 V beyond cut-off when open, but the logic gates and the power-down bypass of the cascode do not, and their leakage at ff_hot has not been measured (the power-down row is held at tt only).
 
 ## Comparator offset above its budget
 
