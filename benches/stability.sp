@@ -11,8 +11,9 @@
 .param ileak_ac=0
 
 * A second channel, built from the same blocks and wire loads, with the charge
-* amplifier output and the shaper summing node brought out so that a source
-* can hold them. The channel of the environment stays idle beside it.
+* amplifier output and the shaper summing node brought out as nets, so that a
+* source can hold an amplifier output and both ends of each loop can be read.
+* The channel of the environment stays idle beside it.
 xloop_bias vdd 0 pd icsa icas ish1 ish2 icmp idac iaon bias
 xloop_core vdd 0 in_loop tp vbl pd rst icsa icas iaon ish1 sh1 csaout sum core
 xloop_shaper2 vdd 0 sh1 sh2 ish2 shaper2
