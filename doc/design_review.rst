@@ -76,4 +76,4 @@ The plan of the channel was reviewed before any circuit was drawn, by reading it
      - With RST high the minimum reset switch makes a poorly damped loop (about 27 degrees).
      - high
      - 0.6 Mohm of ``res_high_po`` in series with the switch; ``csa_pm_deg`` is the worse of RST low and RST high.
-     - ``stability`` bench, ``csa_phase_margin``. Worse of the two states: 68.9 degrees at tt (RST high), 77.0 at ss_cold, 83.3 at ff_hot.
+     - ``stability`` bench, ``csa_phase_margin``. Worse of the two states: 68.9 degrees at tt (RST high), 77.0 at ss_cold, 83.3 at ff_hot. A test copy with the series resistor shorted, run once at tt outside CI, gave 23.7 degrees with RST high, so the case held for the plan.
