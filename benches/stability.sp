@@ -10,26 +10,11 @@
 * keep the channel of the environment quiet in AC
 .param ileak_ac=0
 
-* A second channel, built from the same blocks and wire loads, with the charge
-* amplifier output and the shaper summing node brought out as nets, so that a
-* source can hold an amplifier output and both ends of each loop can be read.
-* The channel of the environment stays idle beside it.
-xloop_bias vdd 0 pd icsa icas ish1 ish2 icmp idac iaon bias
-xloop_core vdd 0 in_loop tp vbl pd rst icsa icas iaon ish1 sh1 csaout sum core
-xloop_shaper2 vdd 0 sh1 sh2 ish2 shaper2
-xloop_comparator vdd 0 sh2 vthr hit_loop ta tb icmp pd rst comparator
-xloop_trim vdd 0 idac trim0 trim1 trim2 trim3 trim4 trim5 ta tb trim_dac
-Cw_icsa icsa 0 10f
-Cw_icas icas 0 10f
-Cw_iaon iaon 0 10f
-Cw_ish1 ish1 0 8f
-Cw_ish2 ish2 0 8f
-Cw_icmp icmp 0 8f
-Cw_idac idac 0 8f
-Cw_sh1 sh1 0 8f
-Cw_sh2 sh2 0 8f
-Cw_ta ta 0 5f
-Cw_tb tb 0 5f
+* A second channel body, with the charge amplifier output, the summing node
+* and the shaper output as nets, so that a source can hold an amplifier output
+* and both ends of each loop can be read. The channel of the environment stays
+* idle beside it.
+xloop in_loop tp hit_loop vthr vbl trim5 trim4 trim3 trim2 trim1 trim0 pd rst vdd 0 csaout sum sh1 sh2 channel_body
 Cpix_loop in_loop 0 700f
 Cpad_loop in_loop 0 200f
 Ileak_loop 0 in_loop dc {ileak} ac {drive}
@@ -63,7 +48,7 @@ set csa_gain = "$&gain_1k"
 let forward_shaper1 = -v(sh1)/v(sum)
 
 * second shaper stage: a follower, so its loop gain is the amplifier gain
-let loop = v(xloop_shaper2.buf)/(v(xloop_shaper2.mid) - v(xloop_shaper2.buf))
+let loop = v(xloop.xshaper2.buf)/(v(xloop.xshaper2.mid) - v(xloop.xshaper2.buf))
 let loop_mag = mag(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac cross_shaper2 when loop_mag=1 fall=1

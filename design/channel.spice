@@ -1,6 +1,9 @@
 * Mitpix channel
 
-.subckt channel IN TP HIT VTHR VBL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PD RST VDD VSS
+* The body brings the charge amplifier output, the summing node and the
+* shaper outputs out as ports, so that a bench can hold or read them. The
+* macro is the channel below, with the ports of the port table.
+.subckt channel_body IN TP HIT VTHR VBL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PD RST VDD VSS CSAOUT SUM SH1 SH2
 xbias VDD VSS PD ICSA ICAS ISH1 ISH2 ICMP IDAC IAON bias
 xcore VDD VSS IN TP VBL PD RST ICSA ICAS IAON ISH1 SH1 CSAOUT SUM core
 xshaper2 VDD VSS SH1 SH2 ISH2 shaper2
@@ -21,4 +24,8 @@ Cw_sh1 SH1 VSS 8f
 Cw_sh2 SH2 VSS 8f
 Cw_ta TA VSS 5f
 Cw_tb TB VSS 5f
+.ends channel_body
+
+.subckt channel IN TP HIT VTHR VBL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PD RST VDD VSS
+xbody IN TP HIT VTHR VBL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PD RST VDD VSS CSAOUT SUM SH1 SH2 channel_body
 .ends channel
