@@ -4,20 +4,17 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 0 0 0 {name=p0 lab=VDD}
-C {devices/iopin.sym} -400 30 0 0 {name=p1 lab=VSS}
-C {devices/iopin.sym} -400 60 0 0 {name=p2 lab=INP}
-C {devices/iopin.sym} -400 90 0 0 {name=p3 lab=VTHR}
-C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=HIT}
-C {devices/iopin.sym} -400 150 0 0 {name=p5 lab=TA}
-C {devices/iopin.sym} -400 180 0 0 {name=p6 lab=TB}
-C {devices/iopin.sym} -400 210 0 0 {name=p7 lab=ICMP}
-C {devices/iopin.sym} -400 240 0 0 {name=p8 lab=PD}
-C {devices/iopin.sym} -400 270 0 0 {name=p9 lab=RST}
-T {Comparator with trim inputs and hysteresis} -400 360 0 0 0.3 0.3 {}
-T {TA is the VTHR side of the input pair, so current pulled from TA raises the threshold.} -400 385 0 0 0.3 0.3 {}
-T {Hysteresis current is pulled from TB while ABOVE is high and steered to VDD otherwise.} -400 410 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MBIAS
+C {devices/iopin.sym} -440 -520 0 1 {name=p0 lab=VDD}
+C {devices/iopin.sym} -440 -480 0 1 {name=p1 lab=VSS}
+C {devices/iopin.sym} 240 -40 0 1 {name=p2 lab=INP}
+C {devices/iopin.sym} 680 -40 0 0 {name=p3 lab=VTHR}
+C {devices/iopin.sym} 2520 0 0 0 {name=p4 lab=HIT}
+C {devices/iopin.sym} 520 -250 0 1 {name=p5 lab=TA}
+C {devices/iopin.sym} 400 -250 0 0 {name=p6 lab=TB}
+C {devices/iopin.sym} -240 40 0 1 {name=p7 lab=ICMP}
+C {devices/iopin.sym} 1500 -380 0 0 {name=p8 lab=PD}
+C {devices/iopin.sym} 1600 -300 0 1 {name=p9 lab=RST}
+C {sky130_fd_pr/nfet_01v8.sym} -80 100 0 1 {name=MBIAS
 L=2
 W=4
 nf=1
@@ -31,12 +28,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=ICMP}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=ICMP}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {2 uA diode, L=2 for mirror accuracy} 260 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=MTAIL1
+C {sky130_fd_pr/nfet_01v8.sym} 460 120 0 0 {name=MTAIL[1:2]
 L=2
 W=4
 nf=1
@@ -50,31 +42,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 130 0 1 {name=l5 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 180 160 0 0 {name=l6 sig_type=std_logic lab=ICMP}
-C {devices/lab_pin.sym} 220 190 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 160 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {one diode copy, two give 4 uA tail} 260 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MTAIL2
-L=2
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 290 0 1 {name=l9 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 180 320 0 0 {name=l10 sig_type=std_logic lab=ICMP}
-C {devices/lab_pin.sym} 220 350 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 320 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {one diode copy, two give 4 uA tail} 260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=MINP
+C {sky130_fd_pr/nfet_01v8.sym} 320 -40 0 0 {name=MINP
 L=2.5
 W=8
 nf=1
@@ -88,12 +56,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 450 0 1 {name=l13 sig_type=std_logic lab=TB}
-C {devices/lab_pin.sym} 180 480 0 0 {name=l14 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 220 510 0 1 {name=l15 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 220 480 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {20 um2 for 0.8 mV offset, wide for weak-inversion gm} 260 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=MREF
+C {sky130_fd_pr/nfet_01v8.sym} 600 -40 0 1 {name=MREF
 L=2.5
 W=8
 nf=1
@@ -107,12 +70,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 610 0 1 {name=l17 sig_type=std_logic lab=TA}
-C {devices/lab_pin.sym} 180 640 0 0 {name=l18 sig_type=std_logic lab=VTHR}
-C {devices/lab_pin.sym} 220 670 0 1 {name=l19 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 220 640 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {20 um2 for 0.8 mV offset, wide for weak-inversion gm} 260 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=MLOADB
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -300 0 0 {name=MLOADB
 L=8
 W=2.5
 nf=1
@@ -126,12 +84,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 830 0 1 {name=l21 sig_type=std_logic lab=TB}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l22 sig_type=std_logic lab=TB}
-C {devices/lab_pin.sym} 220 770 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 800 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {20 um2, long L keeps load gm and offset low} 260 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 960 0 0 {name=MLOADA
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 1 {name=MLOADA
 L=8
 W=2.5
 nf=1
@@ -145,12 +98,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 990 0 1 {name=l25 sig_type=std_logic lab=TA}
-C {devices/lab_pin.sym} 180 960 0 0 {name=l26 sig_type=std_logic lab=TA}
-C {devices/lab_pin.sym} 220 930 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 960 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {20 um2, long L keeps load gm and offset low} 260 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1120 0 0 {name=MCOPYB
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -300 0 1 {name=MCOPYB
 L=8
 W=2.5
 nf=1
@@ -164,12 +112,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1150 0 1 {name=l29 sig_type=std_logic lab=MIRROR}
-C {devices/lab_pin.sym} 180 1120 0 0 {name=l30 sig_type=std_logic lab=TB}
-C {devices/lab_pin.sym} 220 1090 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 1120 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {matches load for 1:1 copy} 260 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 0 0 0 {name=MCOPYA
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=MCOPYA
 L=8
 W=2.5
 nf=1
@@ -183,12 +126,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 30 0 1 {name=l33 sig_type=std_logic lab=SECOND}
-C {devices/lab_pin.sym} 600 0 0 0 {name=l34 sig_type=std_logic lab=TA}
-C {devices/lab_pin.sym} 640 -30 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 640 0 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {matches load for 1:1 copy} 680 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 160 0 0 {name=MSINK
+C {sky130_fd_pr/nfet_01v8.sym} -300 300 0 1 {name=MSINK
 L=8
 W=2
 nf=1
@@ -202,12 +140,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 130 0 1 {name=l37 sig_type=std_logic lab=MIRROR}
-C {devices/lab_pin.sym} 600 160 0 0 {name=l38 sig_type=std_logic lab=MIRROR}
-C {devices/lab_pin.sym} 640 190 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 640 160 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {16 um2, long L for matching} 680 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 320 0 0 {name=MPULL
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MPULL
 L=8
 W=2
 nf=1
@@ -221,12 +154,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 290 0 1 {name=l41 sig_type=std_logic lab=SECOND}
-C {devices/lab_pin.sym} 600 320 0 0 {name=l42 sig_type=std_logic lab=MIRROR}
-C {devices/lab_pin.sym} 640 350 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 640 320 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {16 um2, long L for matching} 680 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 480 0 0 {name=MHYS
+C {sky130_fd_pr/nfet_01v8.sym} 60 100 0 0 {name=MHYS
 L=5.3
 W=0.42
 nf=1
@@ -240,12 +168,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 450 0 1 {name=l45 sig_type=std_logic lab=HYST}
-C {devices/lab_pin.sym} 600 480 0 0 {name=l46 sig_type=std_logic lab=ICMP}
-C {devices/lab_pin.sym} 640 510 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 640 480 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {1/25 of diode, 80 nA sets 2.5 mV hysteresis} 680 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 640 0 0 {name=MHYSON
+C {sky130_fd_pr/nfet_01v8.sym} 220 -120 0 1 {name=MHYSON
 L=0.15
 W=0.42
 nf=1
@@ -259,12 +182,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 610 0 1 {name=l49 sig_type=std_logic lab=TB}
-C {devices/lab_pin.sym} 600 640 0 0 {name=l50 sig_type=std_logic lab=ABOVE}
-C {devices/lab_pin.sym} 640 670 0 1 {name=l51 sig_type=std_logic lab=HYST}
-C {devices/lab_pin.sym} 640 640 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {switch, 80 nA needs minimum size} 680 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 800 0 0 {name=MHYSOFF
+C {sky130_fd_pr/nfet_01v8.sym} -60 -120 0 0 {name=MHYSOFF
 L=0.15
 W=0.42
 nf=1
@@ -278,12 +196,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 770 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 600 800 0 0 {name=l54 sig_type=std_logic lab=BELOW}
-C {devices/lab_pin.sym} 640 830 0 1 {name=l55 sig_type=std_logic lab=HYST}
-C {devices/lab_pin.sym} 640 800 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {switch, 80 nA needs minimum size} 680 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 960 0 0 {name=MPDN
+C {sky130_fd_pr/nfet_01v8.sym} -200 160 0 0 {name=MPDN
 L=0.15
 W=0.42
 nf=1
@@ -297,12 +210,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 930 0 1 {name=l57 sig_type=std_logic lab=ICMP}
-C {devices/lab_pin.sym} 600 960 0 0 {name=l58 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 640 990 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 640 960 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {holds bias gate low, minimum size} 680 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1120 0 0 {name=MPDP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -160 0 1 {name=MPDP
 L=0.75
 W=0.42
 nf=1
@@ -316,12 +224,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 1150 0 1 {name=l61 sig_type=std_logic lab=SECOND}
-C {devices/lab_pin.sym} 600 1120 0 0 {name=l62 sig_type=std_logic lab=PDB}
-C {devices/lab_pin.sym} 640 1090 0 1 {name=l63 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 640 1120 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {L=0.75 limits leakage into SECOND} 680 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MPDINVP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -340 0 1 {name=MPDINVP
 L=0.75
 W=0.42
 nf=1
@@ -335,12 +238,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 30 0 1 {name=l65 sig_type=std_logic lab=PDB}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l66 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 1060 -30 0 1 {name=l67 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1060 0 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {lvt leaks 0.6 uA/um at L=0.35 ff hot, so L=0.75} 1100 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 160 0 0 {name=MPDINVN
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 1 {name=MPDINVN
 L=0.15
 W=0.42
 nf=1
@@ -354,12 +252,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 130 0 1 {name=l69 sig_type=std_logic lab=PDB}
-C {devices/lab_pin.sym} 1020 160 0 0 {name=l70 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 1060 190 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 160 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {logic, minimum size} 1100 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 320 0 0 {name=MINV1P
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -80 0 0 {name=MINV1P
 L=0.75
 W=0.42
 nf=1
@@ -373,12 +266,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 350 0 1 {name=l73 sig_type=std_logic lab=ABOVE}
-C {devices/lab_pin.sym} 1020 320 0 0 {name=l74 sig_type=std_logic lab=SECOND}
-C {devices/lab_pin.sym} 1060 290 0 1 {name=l75 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1060 320 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {long L limits crowbar and leakage} 1100 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 480 0 0 {name=MINV1N
+C {sky130_fd_pr/nfet_01v8.sym} 1280 80 0 0 {name=MINV1N
 L=0.5
 W=0.42
 nf=1
@@ -392,12 +280,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 450 0 1 {name=l77 sig_type=std_logic lab=ABOVE}
-C {devices/lab_pin.sym} 1020 480 0 0 {name=l78 sig_type=std_logic lab=SECOND}
-C {devices/lab_pin.sym} 1060 510 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 480 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {L=0.5 limits crowbar on slow SECOND edge} 1100 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 640 0 0 {name=MINV2P
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -80 0 0 {name=MINV2P
 L=0.75
 W=1
 nf=1
@@ -411,12 +294,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 670 0 1 {name=l81 sig_type=std_logic lab=BELOW}
-C {devices/lab_pin.sym} 1020 640 0 0 {name=l82 sig_type=std_logic lab=ABOVE}
-C {devices/lab_pin.sym} 1060 610 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1060 640 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {L=0.75 for leakage, wider to keep edges} 1100 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MINV2N
+C {sky130_fd_pr/nfet_01v8.sym} 1460 80 0 0 {name=MINV2N
 L=0.15
 W=0.42
 nf=1
@@ -430,12 +308,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 770 0 1 {name=l85 sig_type=std_logic lab=BELOW}
-C {devices/lab_pin.sym} 1020 800 0 0 {name=l86 sig_type=std_logic lab=ABOVE}
-C {devices/lab_pin.sym} 1060 830 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 800 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {logic, minimum size} 1100 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 960 0 0 {name=MNORP1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -320 0 0 {name=MNORP1
 L=0.75
 W=1.5
 nf=1
@@ -449,12 +322,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 990 0 1 {name=l89 sig_type=std_logic lab=NOR1}
-C {devices/lab_pin.sym} 1020 960 0 0 {name=l90 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 1060 930 0 1 {name=l91 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1060 960 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {wide for three in series, L=0.75 for leakage} 1100 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1120 0 0 {name=MNORP2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -200 0 0 {name=MNORP2
 L=0.75
 W=1.5
 nf=1
@@ -468,12 +336,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 1150 0 1 {name=l93 sig_type=std_logic lab=NOR2}
-C {devices/lab_pin.sym} 1020 1120 0 0 {name=l94 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 1060 1090 0 1 {name=l95 sig_type=std_logic lab=NOR1}
-C {devices/lab_pin.sym} 1060 1120 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {wide for three in series, L=0.75 for leakage} 1100 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 0 0 0 {name=MNORP3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -80 0 0 {name=MNORP3
 L=0.75
 W=1.5
 nf=1
@@ -487,12 +350,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 30 0 1 {name=l97 sig_type=std_logic lab=GATED}
-C {devices/lab_pin.sym} 1440 0 0 0 {name=l98 sig_type=std_logic lab=BELOW}
-C {devices/lab_pin.sym} 1480 -30 0 1 {name=l99 sig_type=std_logic lab=NOR2}
-C {devices/lab_pin.sym} 1480 0 0 1 {name=l100 sig_type=std_logic lab=VDD}
-T {wide for three in series, L=0.75 for leakage} 1520 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 160 0 0 {name=MNORN1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 100 0 0 {name=MNORN1
 L=0.15
 W=0.42
 nf=1
@@ -506,12 +364,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 130 0 1 {name=l101 sig_type=std_logic lab=GATED}
-C {devices/lab_pin.sym} 1440 160 0 0 {name=l102 sig_type=std_logic lab=BELOW}
-C {devices/lab_pin.sym} 1480 190 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 160 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {logic, minimum size} 1520 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 320 0 0 {name=MNORN2
+C {sky130_fd_pr/nfet_01v8.sym} 1830 100 0 0 {name=MNORN2
 L=0.15
 W=0.42
 nf=1
@@ -525,12 +378,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 290 0 1 {name=l105 sig_type=std_logic lab=GATED}
-C {devices/lab_pin.sym} 1440 320 0 0 {name=l106 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 1480 350 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 320 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {logic, minimum size} 1520 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 480 0 0 {name=MNORN3
+C {sky130_fd_pr/nfet_01v8.sym} 1980 100 0 0 {name=MNORN3
 L=0.15
 W=0.42
 nf=1
@@ -544,12 +392,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 450 0 1 {name=l109 sig_type=std_logic lab=GATED}
-C {devices/lab_pin.sym} 1440 480 0 0 {name=l110 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 1480 510 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 480 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {logic, minimum size} 1520 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 640 0 0 {name=MINV3P
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 -80 0 0 {name=MINV3P
 L=0.75
 W=1
 nf=1
@@ -563,12 +406,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 670 0 1 {name=l113 sig_type=std_logic lab=HITB}
-C {devices/lab_pin.sym} 1440 640 0 0 {name=l114 sig_type=std_logic lab=GATED}
-C {devices/lab_pin.sym} 1480 610 0 1 {name=l115 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1480 640 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {L=0.75 for leakage, wider to keep edges} 1520 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 800 0 0 {name=MINV3N
+C {sky130_fd_pr/nfet_01v8.sym} 2220 80 0 0 {name=MINV3N
 L=0.15
 W=0.42
 nf=1
@@ -582,12 +420,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 770 0 1 {name=l117 sig_type=std_logic lab=HITB}
-C {devices/lab_pin.sym} 1440 800 0 0 {name=l118 sig_type=std_logic lab=GATED}
-C {devices/lab_pin.sym} 1480 830 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 800 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {logic, minimum size} 1520 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 960 0 0 {name=MINV4P
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 -80 0 0 {name=MINV4P
 L=0.75
 W=3
 nf=1
@@ -601,12 +434,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 990 0 1 {name=l121 sig_type=std_logic lab=HIT}
-C {devices/lab_pin.sym} 1440 960 0 0 {name=l122 sig_type=std_logic lab=HITB}
-C {devices/lab_pin.sym} 1480 930 0 1 {name=l123 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1480 960 0 1 {name=l124 sig_type=std_logic lab=VDD}
-T {ns edges into flip-flop and route, L=0.75 for leakage} 1520 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1120 0 0 {name=MINV4N
+C {sky130_fd_pr/nfet_01v8.sym} 2380 80 0 0 {name=MINV4N
 L=0.15
 W=1
 nf=1
@@ -620,36 +448,242 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 1090 0 1 {name=l125 sig_type=std_logic lab=HIT}
-C {devices/lab_pin.sym} 1440 1120 0 0 {name=l126 sig_type=std_logic lab=HITB}
-C {devices/lab_pin.sym} 1480 1150 0 1 {name=l127 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 1120 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {1 ns edges into flip-flop and route} 1520 1080 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1880 0 0 0 {name=Cw_TAIL gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1880 -10 0 0 {name=l129 sig_type=std_logic lab=TAIL}
-C {devices/parax_cap.sym} 1880 160 0 0 {name=Cw_TA gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 1880 150 0 0 {name=l130 sig_type=std_logic lab=TA}
-C {devices/parax_cap.sym} 1880 320 0 0 {name=Cw_TB gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 1880 310 0 0 {name=l131 sig_type=std_logic lab=TB}
-C {devices/parax_cap.sym} 1880 480 0 0 {name=Cw_MIRROR gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1880 470 0 0 {name=l132 sig_type=std_logic lab=MIRROR}
-C {devices/parax_cap.sym} 1880 640 0 0 {name=Cw_SECOND gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 1880 630 0 0 {name=l133 sig_type=std_logic lab=SECOND}
-C {devices/parax_cap.sym} 1880 800 0 0 {name=Cw_HYST gnd=VSS value=1f m=1}
-C {devices/lab_pin.sym} 1880 790 0 0 {name=l134 sig_type=std_logic lab=HYST}
-C {devices/parax_cap.sym} 1880 960 0 0 {name=Cw_ABOVE gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1880 950 0 0 {name=l135 sig_type=std_logic lab=ABOVE}
-C {devices/parax_cap.sym} 1880 1120 0 0 {name=Cw_BELOW gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1880 1110 0 0 {name=l136 sig_type=std_logic lab=BELOW}
-C {devices/parax_cap.sym} 2300 0 0 0 {name=Cw_NOR1 gnd=VSS value=1f m=1}
-C {devices/lab_pin.sym} 2300 -10 0 0 {name=l137 sig_type=std_logic lab=NOR1}
-C {devices/parax_cap.sym} 2300 160 0 0 {name=Cw_NOR2 gnd=VSS value=1f m=1}
-C {devices/lab_pin.sym} 2300 150 0 0 {name=l138 sig_type=std_logic lab=NOR2}
-C {devices/parax_cap.sym} 2300 320 0 0 {name=Cw_GATED gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 2300 310 0 0 {name=l139 sig_type=std_logic lab=GATED}
-C {devices/parax_cap.sym} 2300 480 0 0 {name=Cw_HITB gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 2300 470 0 0 {name=l140 sig_type=std_logic lab=HITB}
-C {devices/parax_cap.sym} 2300 640 0 0 {name=Cw_PDB gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 2300 630 0 0 {name=l141 sig_type=std_logic lab=PDB}
-C {devices/parax_cap.sym} 2300 800 0 0 {name=Cw_ICMP gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 2300 790 0 0 {name=l142 sig_type=std_logic lab=ICMP}
+C {devices/parax_cap.sym} 540 60 0 0 {name=Cw_TAIL gnd=VSS value=2f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 640 -190 0 0 {name=Cw_TA gnd=VSS value=5f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 280 -160 0 0 {name=Cw_TB gnd=VSS value=5f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} -280 -40 0 0 {name=Cw_MIRROR gnd=VSS value=2f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 1160 40 0 0 {name=Cw_SECOND gnd=VSS value=3f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 130 -20 0 0 {name=Cw_HYST gnd=VSS value=1f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 1360 40 0 0 {name=Cw_ABOVE gnd=VSS value=2f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 1580 40 0 0 {name=Cw_BELOW gnd=VSS value=2f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 1760 -250 0 0 {name=Cw_NOR1 gnd=VSS value=1f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 1760 -130 0 0 {name=Cw_NOR2 gnd=VSS value=1f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 2100 70 0 0 {name=Cw_GATED gnd=VSS value=2f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 2300 40 0 0 {name=Cw_HITB gnd=VSS value=2f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 1270 -230 0 0 {name=Cw_PDB gnd=VSS value=2f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} -210 70 0 0 {name=Cw_ICMP gnd=VSS value=3f m=1 lvs_ignore=open}
+N -320 -300 -320 -330 {lab=VDD}
+N -320 -330 -320 -350 {lab=VDD}
+C {devices/vdd.sym} -320 -350 0 0 {name=l1 sig_type=std_logic lab=VDD global=false}
+N -320 300 -320 330 {lab=VSS}
+N -320 330 -320 350 {lab=VSS}
+C {devices/gnd.sym} -320 350 0 0 {name=l2 sig_type=std_logic lab=VSS global=false}
+N -320 -270 -320 270 {lab=MIRROR}
+C {devices/lab_wire.sym} -320 -150 1 0 {name=l3 sig_type=std_logic lab=MIRROR}
+N -280 300 1080 300 {lab=MIRROR}
+N -240 300 -240 240 {lab=MIRROR}
+N -240 240 -320 240 {lab=MIRROR}
+T {matches load for 1:1 copy} -470 -250 0 0 0.2 0.2 {}
+T {16 um2, long L for matching} -470 360 0 0 0.2 0.2 {}
+N 340 -300 340 -330 {lab=VDD}
+N 340 -330 340 -350 {lab=VDD}
+C {devices/vdd.sym} 340 -350 0 0 {name=l4 sig_type=std_logic lab=VDD global=false}
+N 580 -300 580 -330 {lab=VDD}
+N 580 -330 580 -350 {lab=VDD}
+C {devices/vdd.sym} 580 -350 0 0 {name=l5 sig_type=std_logic lab=VDD global=false}
+N -280 -300 300 -300 {lab=TB}
+N 340 -230 220 -230 {lab=TB}
+N 220 -230 220 -300 {lab=TB}
+N 620 -300 1080 -300 {lab=TA}
+N 580 -230 700 -230 {lab=TA}
+N 700 -230 700 -300 {lab=TA}
+N 340 -250 400 -250 {lab=TB}
+N 580 -250 520 -250 {lab=TA}
+T {20 um2, long L keeps load gm and offset low} 260 -410 0 0 0.2 0.2 {}
+N 340 -270 340 -70 {lab=TB}
+N 580 -270 580 -70 {lab=TA}
+N 240 -40 300 -40 {lab=INP}
+N 620 -40 680 -40 {lab=VTHR}
+N 340 -40 460 -40 {lab=VSS}
+N 460 -40 580 -40 {lab=VSS}
+C {devices/gnd.sym} 460 -40 0 0 {name=l6 sig_type=std_logic lab=VSS global=false}
+N 340 -10 340 20 {lab=TAIL}
+N 340 20 580 20 {lab=TAIL}
+N 580 20 580 -10 {lab=TAIL}
+C {devices/lab_wire.sym} 400 20 0 0 {name=l7 sig_type=std_logic lab=TAIL}
+N 480 20 480 90 {lab=TAIL}
+T {20 um2 for 0.8 mV offset,
+wide for weak-inversion gm} 360 -150 0 0 0.2 0.2 {}
+N 480 120 480 150 {lab=VSS}
+N 480 150 480 170 {lab=VSS}
+C {devices/gnd.sym} 480 170 0 0 {name=l8 sig_type=std_logic lab=VSS global=false}
+T {one diode copy each, two give 4 uA tail} 500 170 0 0 0.2 0.2 {}
+N -100 100 -100 130 {lab=VSS}
+N -100 130 -100 150 {lab=VSS}
+C {devices/gnd.sym} -100 150 0 0 {name=l9 sig_type=std_logic lab=VSS global=false}
+N -60 100 40 100 {lab=ICMP}
+N -100 70 -100 40 {lab=ICMP}
+N -100 40 -20 40 {lab=ICMP}
+N -20 40 -20 100 {lab=ICMP}
+N -100 40 -240 40 {lab=ICMP}
+N 0 100 0 200 {lab=ICMP}
+N 0 200 420 200 {lab=ICMP}
+N 420 200 420 120 {lab=ICMP}
+N 420 120 440 120 {lab=ICMP}
+T {2 uA diode, L=2 for mirror accuracy} -180 0 0 0 0.2 0.2 {}
+N -180 160 -180 190 {lab=VSS}
+N -180 190 -180 210 {lab=VSS}
+C {devices/gnd.sym} -180 210 0 0 {name=l10 sig_type=std_logic lab=VSS global=false}
+N -180 130 -180 40 {lab=ICMP}
+N -220 160 -260 160 {lab=PD}
+C {devices/lab_pin.sym} -260 160 0 0 {name=l11 sig_type=std_logic lab=PD}
+T {holds bias gate low, minimum size} -130 240 0 0 0.2 0.2 {}
+N 80 100 80 130 {lab=VSS}
+N 80 130 80 150 {lab=VSS}
+C {devices/gnd.sym} 80 150 0 0 {name=l12 sig_type=std_logic lab=VSS global=false}
+N -40 -120 80 -120 {lab=VSS}
+N 80 -120 200 -120 {lab=VSS}
+C {devices/gnd.sym} 80 -120 0 0 {name=l13 sig_type=std_logic lab=VSS global=false}
+N -40 -150 -40 -170 {lab=VDD}
+C {devices/vdd.sym} -40 -170 0 0 {name=l14 sig_type=std_logic lab=VDD global=false}
+N 200 -150 200 -200 {lab=TB}
+N 200 -200 340 -200 {lab=TB}
+N -40 -90 -40 -60 {lab=HYST}
+N -40 -60 200 -60 {lab=HYST}
+N 200 -60 200 -90 {lab=HYST}
+C {devices/lab_wire.sym} 20 -60 0 0 {name=l15 sig_type=std_logic lab=HYST}
+N 80 -60 80 70 {lab=HYST}
+N 240 -120 270 -120 {lab=ABOVE}
+C {devices/lab_pin.sym} 270 -120 0 1 {name=l16 sig_type=std_logic lab=ABOVE}
+N -80 -120 -120 -120 {lab=BELOW}
+C {devices/lab_pin.sym} -120 -120 0 0 {name=l17 sig_type=std_logic lab=BELOW}
+T {1/25 of diode, 80 nA sets 2.5 mV hysteresis} 120 165 0 0 0.2 0.2 {}
+T {switches, 80 nA needs minimum size} -200 -30 0 0 0.2 0.2 {}
+N 1120 -300 1120 -330 {lab=VDD}
+N 1120 -330 1120 -350 {lab=VDD}
+C {devices/vdd.sym} 1120 -350 0 0 {name=l18 sig_type=std_logic lab=VDD global=false}
+N 1120 300 1120 330 {lab=VSS}
+N 1120 330 1120 350 {lab=VSS}
+C {devices/gnd.sym} 1120 350 0 0 {name=l19 sig_type=std_logic lab=VSS global=false}
+N 1120 -270 1120 270 {lab=SECOND}
+T {matches load for 1:1 copy} 1000 -410 0 0 0.2 0.2 {}
+T {16 um2, long L for matching} 1160 360 0 0 0.2 0.2 {}
+N 1200 -160 1200 -190 {lab=VDD}
+N 1200 -190 1200 -210 {lab=VDD}
+C {devices/vdd.sym} 1200 -210 0 0 {name=l20 sig_type=std_logic lab=VDD global=false}
+N 1200 -130 1200 -110 {lab=SECOND}
+N 1200 -110 1120 -110 {lab=SECOND}
+T {L=0.75 limits leakage into SECOND} 940 -120 0 0 0.2 0.2 {}
+N 1380 -340 1380 -370 {lab=VDD}
+N 1380 -370 1380 -390 {lab=VDD}
+C {devices/vdd.sym} 1380 -390 0 0 {name=l21 sig_type=std_logic lab=VDD global=false}
+N 1380 -200 1380 -170 {lab=VSS}
+N 1380 -170 1380 -150 {lab=VSS}
+C {devices/gnd.sym} 1380 -150 0 0 {name=l22 sig_type=std_logic lab=VSS global=false}
+N 1380 -310 1380 -230 {lab=PDB}
+N 1420 -340 1420 -200 {lab=PD}
+N 1380 -270 1240 -270 {lab=PDB}
+N 1240 -270 1240 -160 {lab=PDB}
+C {devices/lab_wire.sym} 1330 -270 0 0 {name=l23 sig_type=std_logic lab=PDB}
+N 1420 -270 1500 -270 {lab=PD}
+N 1500 -380 1500 -270 {lab=PD}
+N 1500 -270 1560 -270 {lab=PD}
+N 1560 -270 1560 -200 {lab=PD}
+T {lvt leaks 0.6 uA/um at L=0.35 ff hot, so L=0.75} 1440 -440 0 0 0.2 0.2 {}
+N 1120 0 1260 0 {lab=SECOND}
+C {devices/lab_wire.sym} 1220 0 0 0 {name=l24 sig_type=std_logic lab=SECOND}
+N 1300 -80 1300 -110 {lab=VDD}
+N 1300 -110 1300 -130 {lab=VDD}
+C {devices/vdd.sym} 1300 -130 0 0 {name=l25 sig_type=std_logic lab=VDD global=false}
+N 1300 80 1300 110 {lab=VSS}
+N 1300 110 1300 130 {lab=VSS}
+C {devices/gnd.sym} 1300 130 0 0 {name=l26 sig_type=std_logic lab=VSS global=false}
+N 1260 -80 1260 80 {lab=SECOND}
+N 1300 -50 1300 50 {lab=ABOVE}
+T {long L limits crowbar and leakage, L=0.5 on the n side} 1150 160 0 0 0.2 0.2 {}
+N 1480 -80 1480 -110 {lab=VDD}
+N 1480 -110 1480 -130 {lab=VDD}
+C {devices/vdd.sym} 1480 -130 0 0 {name=l27 sig_type=std_logic lab=VDD global=false}
+N 1480 80 1480 110 {lab=VSS}
+N 1480 110 1480 130 {lab=VSS}
+C {devices/gnd.sym} 1480 130 0 0 {name=l28 sig_type=std_logic lab=VSS global=false}
+N 1440 -80 1440 80 {lab=ABOVE}
+N 1480 -50 1480 50 {lab=BELOW}
+N 1300 0 1440 0 {lab=ABOVE}
+C {devices/lab_wire.sym} 1330 0 0 0 {name=l29 sig_type=std_logic lab=ABOVE}
+T {L=0.75 for leakage, wider to keep edges} 1350 180 0 0 0.2 0.2 {}
+N 1700 -320 1700 -350 {lab=VDD}
+N 1700 -350 1700 -370 {lab=VDD}
+C {devices/vdd.sym} 1700 -370 0 0 {name=l30 sig_type=std_logic lab=VDD global=false}
+N 1700 -290 1700 -230 {lab=NOR1}
+N 1700 -170 1700 -110 {lab=NOR2}
+N 1700 -200 1820 -200 {lab=VDD}
+N 1820 -200 1820 -80 {lab=VDD}
+N 1820 -80 1700 -80 {lab=VDD}
+N 1820 -200 1820 -230 {lab=VDD}
+C {devices/vdd.sym} 1820 -230 0 0 {name=l31 sig_type=std_logic lab=VDD global=false}
+N 1600 -300 1620 -300 {lab=RST}
+N 1620 -300 1620 -320 {lab=RST}
+N 1620 -320 1660 -320 {lab=RST}
+N 1560 -200 1660 -200 {lab=PD}
+N 1480 0 1640 0 {lab=BELOW}
+C {devices/lab_wire.sym} 1530 0 0 0 {name=l32 sig_type=std_logic lab=BELOW}
+N 1640 0 1640 -80 {lab=BELOW}
+N 1640 -80 1660 -80 {lab=BELOW}
+T {wide for three in series, L=0.75 for leakage} 1840 -380 0 0 0.2 0.2 {}
+N 1700 100 1700 130 {lab=VSS}
+N 1700 130 1700 150 {lab=VSS}
+C {devices/gnd.sym} 1700 150 0 0 {name=l33 sig_type=std_logic lab=VSS global=false}
+N 1850 100 1850 130 {lab=VSS}
+N 1850 130 1850 150 {lab=VSS}
+C {devices/gnd.sym} 1850 150 0 0 {name=l34 sig_type=std_logic lab=VSS global=false}
+N 2000 100 2000 130 {lab=VSS}
+N 2000 130 2000 150 {lab=VSS}
+C {devices/gnd.sym} 2000 150 0 0 {name=l35 sig_type=std_logic lab=VSS global=false}
+N 1640 0 1640 100 {lab=BELOW}
+N 1640 100 1660 100 {lab=BELOW}
+N 1700 -50 1700 50 {lab=GATED}
+N 1700 50 2200 50 {lab=GATED}
+N 1700 70 1700 50 {lab=GATED}
+N 1850 70 1850 50 {lab=GATED}
+N 2000 70 2000 50 {lab=GATED}
+N 1790 100 1810 100 {lab=PD}
+C {devices/lab_pin.sym} 1790 100 0 0 {name=l36 sig_type=std_logic lab=PD}
+N 1940 100 1960 100 {lab=RST}
+C {devices/lab_pin.sym} 1940 100 0 0 {name=l37 sig_type=std_logic lab=RST}
+T {logic, minimum size} 1720 180 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 2040 50 0 0 {name=l38 sig_type=std_logic lab=GATED}
+N 2240 -80 2240 -110 {lab=VDD}
+N 2240 -110 2240 -130 {lab=VDD}
+C {devices/vdd.sym} 2240 -130 0 0 {name=l39 sig_type=std_logic lab=VDD global=false}
+N 2240 80 2240 110 {lab=VSS}
+N 2240 110 2240 130 {lab=VSS}
+C {devices/gnd.sym} 2240 130 0 0 {name=l40 sig_type=std_logic lab=VSS global=false}
+N 2200 -80 2200 80 {lab=GATED}
+N 2240 -50 2240 50 {lab=HITB}
+N 2400 -80 2400 -110 {lab=VDD}
+N 2400 -110 2400 -130 {lab=VDD}
+C {devices/vdd.sym} 2400 -130 0 0 {name=l41 sig_type=std_logic lab=VDD global=false}
+N 2400 80 2400 110 {lab=VSS}
+N 2400 110 2400 130 {lab=VSS}
+C {devices/gnd.sym} 2400 130 0 0 {name=l42 sig_type=std_logic lab=VSS global=false}
+N 2360 -80 2360 80 {lab=HITB}
+N 2400 -50 2400 50 {lab=HIT}
+N 2240 0 2360 0 {lab=HITB}
+C {devices/lab_wire.sym} 2300 0 0 0 {name=l43 sig_type=std_logic lab=HITB}
+N 2400 0 2520 0 {lab=HIT}
+T {ns edges into flip-flop and route, L=0.75 for leakage} 2250 -220 0 0 0.2 0.2 {}
+T {1 ns edges into flip-flop and route} 2250 160 0 0 0.2 0.2 {}
+N 540 20 540 50 {lab=TAIL}
+N 640 -230 640 -200 {lab=TA}
+N 280 -200 280 -170 {lab=TB}
+N 130 -60 130 -30 {lab=HYST}
+N -320 -60 -280 -60 {lab=MIRROR}
+N -280 -60 -280 -50 {lab=MIRROR}
+N -210 40 -210 60 {lab=ICMP}
+N 1160 0 1160 30 {lab=SECOND}
+N 1360 0 1360 30 {lab=ABOVE}
+N 1580 0 1580 30 {lab=BELOW}
+N 1700 -260 1760 -260 {lab=NOR1}
+N 1760 -260 1760 -260 {lab=NOR1}
+C {devices/lab_wire.sym} 1730 -260 0 0 {name=l44 sig_type=std_logic lab=NOR1}
+N 1700 -140 1760 -140 {lab=NOR2}
+N 1760 -140 1760 -140 {lab=NOR2}
+C {devices/lab_wire.sym} 1730 -140 0 0 {name=l45 sig_type=std_logic lab=NOR2}
+N 2100 50 2100 60 {lab=GATED}
+N 2300 0 2300 30 {lab=HITB}
+N 1270 -270 1270 -240 {lab=PDB}
+T {Comparator with trim inputs and hysteresis} -300 -520 0 0 0.3 0.3 {}
+T {TA is the VTHR side of the input pair, so current pulled from TA raises the threshold.} -300 -485 0 0 0.2 0.2 {}
+T {Hysteresis current is pulled from TB while ABOVE is high and steered to VDD otherwise.} -300 -460 0 0 0.2 0.2 {}
+T {Supply symbols are local (global=false), so VDD and VSS stay pins of the subcircuit.} -300 -435 0 0 0.2 0.2 {}

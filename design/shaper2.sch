@@ -4,14 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 0 0 0 {name=p0 lab=VDD}
-C {devices/iopin.sym} -400 30 0 0 {name=p1 lab=VSS}
-C {devices/iopin.sym} -400 60 0 0 {name=p2 lab=IN}
-C {devices/iopin.sym} -400 90 0 0 {name=p3 lab=OUT}
-C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=ISH2}
-T {Shaper 2, RC-RC low-pass} -400 210 0 0 0.3 0.3 {}
-T {The poles are built as buffered RC-RC rather than Sallen-Key, because the buffer noise then passes R2 C2 instead of reaching the comparator unfiltered.} -400 235 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MB
+C {devices/iopin.sym} -300 -420 0 1 {name=p0 lab=VDD}
+C {devices/iopin.sym} -300 -380 0 1 {name=p1 lab=VSS}
+C {devices/iopin.sym} -340 0 0 1 {name=p2 lab=IN}
+C {devices/iopin.sym} 1640 0 0 0 {name=p3 lab=OUT}
+C {devices/iopin.sym} 760 120 0 0 {name=p4 lab=ISH2}
+C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=MB
 L=2
 W=4
 nf=1
@@ -25,12 +23,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=ISH2}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=ISH2}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {bias diode, 2 uA unit} 260 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=MT1
+C {sky130_fd_pr/nfet_01v8.sym} 450 180 0 1 {name=MT[1:3]
 L=2
 W=4
 nf=1
@@ -44,50 +37,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 130 0 1 {name=l5 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 180 160 0 0 {name=l6 sig_type=std_logic lab=ISH2}
-C {devices/lab_pin.sym} 220 190 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 160 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {tail, 3 units for 6 uA, sets buffer noise} 260 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MT2
-L=2
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 290 0 1 {name=l9 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 180 320 0 0 {name=l10 sig_type=std_logic lab=ISH2}
-C {devices/lab_pin.sym} 220 350 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 320 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {tail unit} 260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=MT3
-L=2
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 450 0 1 {name=l13 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 180 480 0 0 {name=l14 sig_type=std_logic lab=ISH2}
-C {devices/lab_pin.sym} 220 510 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 480 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {tail unit} 260 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 1 {name=M1
 L=2
 W=20
 nf=4
@@ -101,12 +51,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 610 0 1 {name=l17 sig_type=std_logic lab=DIODE}
-C {devices/lab_pin.sym} 180 640 0 0 {name=l18 sig_type=std_logic lab=BUF}
-C {devices/lab_pin.sym} 220 670 0 1 {name=l19 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 220 640 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {40 um2 for 0.54 mV offset and low flicker} 260 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
 L=2
 W=20
 nf=4
@@ -120,12 +65,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 770 0 1 {name=l21 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l22 sig_type=std_logic lab=MID}
-C {devices/lab_pin.sym} 220 830 0 1 {name=l23 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 220 800 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {matches XM1} 260 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 960 0 0 {name=M3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -220 0 0 {name=M3
 L=4
 W=5
 nf=1
@@ -139,12 +79,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 990 0 1 {name=l25 sig_type=std_logic lab=DIODE}
-C {devices/lab_pin.sym} 180 960 0 0 {name=l26 sig_type=std_logic lab=DIODE}
-C {devices/lab_pin.sym} 220 930 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 960 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {20 um2, long L keeps its gm and offset share low} 260 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1120 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -220 0 1 {name=M4
 L=4
 W=5
 nf=1
@@ -158,12 +93,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1150 0 1 {name=l29 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 180 1120 0 0 {name=l30 sig_type=std_logic lab=DIODE}
-C {devices/lab_pin.sym} 220 1090 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 1120 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {matches XM3} 260 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 0 0 0 {name=M6
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 -250 0 0 {name=M6
 L=1
 W=1.35
 nf=1
@@ -177,12 +107,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 30 0 1 {name=l33 sig_type=std_logic lab=BUF}
-C {devices/lab_pin.sym} 600 0 0 0 {name=l34 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 640 -30 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 640 0 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {same Vsg as XM3 at 4 uA, no systematic offset} 680 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 160 0 0 {name=MS1
+C {sky130_fd_pr/nfet_01v8.sym} 1020 180 0 0 {name=MS[1:2]
 L=2
 W=4
 nf=1
@@ -196,111 +121,152 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 130 0 1 {name=l37 sig_type=std_logic lab=BUF}
-C {devices/lab_pin.sym} 600 160 0 0 {name=l38 sig_type=std_logic lab=ISH2}
-C {devices/lab_pin.sym} 640 190 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 640 160 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {output sink, 2 units for 4 uA} 680 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 320 0 0 {name=MS2
-L=2
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 640 290 0 1 {name=l41 sig_type=std_logic lab=BUF}
-C {devices/lab_pin.sym} 600 320 0 0 {name=l42 sig_type=std_logic lab=ISH2}
-C {devices/lab_pin.sym} 640 350 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 640 320 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {output sink unit} 680 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 620 480 0 0 {name=RZ
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 -140 0 0 {name=RZ
 W=0.35
 L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 620 450 0 0 {name=l45 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 620 510 0 0 {name=l46 sig_type=std_logic lab=NZ}
-C {devices/lab_pin.sym} 600 480 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {50 k, above 1/gm of XM6, zero in the left half plane} 650 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 640 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 610 0 0 {name=l48 sig_type=std_logic lab=BUF}
-C {devices/lab_pin.sym} 620 670 0 0 {name=l49 sig_type=std_logic lab=NZ}
-T {1 pF, loop crossing near 7 MHz} 650 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 620 800 0 0 {name=R1A
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -140 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} -240 0 3 0 {name=R1A
 W=0.35
 L=60
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 620 770 0 0 {name=l50 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 620 830 0 0 {name=l51 sig_type=std_logic lab=R1}
-C {devices/lab_pin.sym} 600 800 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {first pole, 2 x 61 k = 122 k} 650 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 620 960 0 0 {name=R1B
+C {sky130_fd_pr/res_high_po_0p35.sym} -100 0 3 0 {name=R1B
 W=0.35
 L=60
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 620 930 0 0 {name=l53 sig_type=std_logic lab=R1}
-C {devices/lab_pin.sym} 620 990 0 0 {name=l54 sig_type=std_logic lab=MID}
-C {devices/lab_pin.sym} 600 960 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {first pole, second half} 650 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1120 0 0 {name=C1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1090 0 0 {name=l56 sig_type=std_logic lab=MID}
-C {devices/lab_pin.sym} 620 1150 0 0 {name=l57 sig_type=std_logic lab=VSS}
-T {4.1 pF for tau2 0.5 us and low kT/C noise} 650 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 0 0 0 {name=R2A
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 60 0 0 {name=C1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1140 0 3 0 {name=R2A
 W=0.35
 L=60
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1040 -30 0 0 {name=l58 sig_type=std_logic lab=BUF}
-C {devices/lab_pin.sym} 1040 30 0 0 {name=l59 sig_type=std_logic lab=R2}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {second pole, equal to the first} 1070 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 160 0 0 {name=R2B
+C {sky130_fd_pr/res_high_po_0p35.sym} 1280 0 3 0 {name=R2B
 W=0.35
 L=60
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1040 130 0 0 {name=l61 sig_type=std_logic lab=R2}
-C {devices/lab_pin.sym} 1040 190 0 0 {name=l62 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1020 160 0 0 {name=l63 sig_type=std_logic lab=VSS}
-T {second pole, second half} 1070 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 320 0 0 {name=C2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 290 0 0 {name=l64 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1040 350 0 0 {name=l65 sig_type=std_logic lab=VSS}
-T {equal to XC1} 1070 280 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1040 480 0 0 {name=Cw_OUT gnd=VSS value=10f m=1}
-C {devices/lab_pin.sym} 1040 470 0 0 {name=l66 sig_type=std_logic lab=OUT}
-C {devices/parax_cap.sym} 1040 640 0 0 {name=Cw_BUF gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 1040 630 0 0 {name=l67 sig_type=std_logic lab=BUF}
-C {devices/parax_cap.sym} 1040 800 0 0 {name=Cw_MID gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 1040 790 0 0 {name=l68 sig_type=std_logic lab=MID}
-C {devices/parax_cap.sym} 1040 960 0 0 {name=Cw_R1 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1040 950 0 0 {name=l69 sig_type=std_logic lab=R1}
-C {devices/parax_cap.sym} 1040 1120 0 0 {name=Cw_R2 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1040 1110 0 0 {name=l70 sig_type=std_logic lab=R2}
-C {devices/parax_cap.sym} 1460 0 0 0 {name=Cw_N1 gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 1460 -10 0 0 {name=l71 sig_type=std_logic lab=N1}
-C {devices/parax_cap.sym} 1460 160 0 0 {name=Cw_NZ gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1460 150 0 0 {name=l72 sig_type=std_logic lab=NZ}
-C {devices/parax_cap.sym} 1460 320 0 0 {name=Cw_DIODE gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 1460 310 0 0 {name=l73 sig_type=std_logic lab=DIODE}
-C {devices/parax_cap.sym} 1460 480 0 0 {name=Cw_TAIL gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 1460 470 0 0 {name=l74 sig_type=std_logic lab=TAIL}
-C {devices/parax_cap.sym} 1460 640 0 0 {name=Cw_ISH2 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 1460 630 0 0 {name=l75 sig_type=std_logic lab=ISH2}
-C {devices/parax_cap.sym} 1460 800 0 0 {name=Cw_IN gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 1460 790 0 0 {name=l76 sig_type=std_logic lab=IN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 60 0 0 {name=C2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {devices/parax_cap.sym} 1570 40 0 0 {name=Cw_OUT gnd=VSS value=10f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 880 40 0 0 {name=Cw_BUF gnd=VSS value=5f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 190 40 0 0 {name=Cw_MID gnd=VSS value=5f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} -180 40 0 0 {name=Cw_R1 gnd=VSS value=2f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 1220 40 0 0 {name=Cw_R2 gnd=VSS value=2f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 600 -40 0 0 {name=Cw_N1 gnd=VSS value=3f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 760 -50 0 0 {name=Cw_NZ gnd=VSS value=2f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 470 -180 0 0 {name=Cw_DIODE gnd=VSS value=3f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 360 100 0 0 {name=Cw_TAIL gnd=VSS value=3f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 860 220 0 0 {name=Cw_ISH2 gnd=VSS value=5f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} -290 40 0 0 {name=Cw_IN gnd=VSS value=5f m=1 lvs_ignore=open}
+N -340 0 -270 0 {lab=IN}
+N -210 0 -130 0 {lab=R1}
+C {devices/lab_wire.sym} -180 0 0 0 {name=l1 sig_type=std_logic lab=R1}
+C {devices/gnd.sym} -240 20 0 0 {name=l2 sig_type=std_logic lab=VSS global=false}
+C {devices/gnd.sym} -100 20 0 0 {name=l3 sig_type=std_logic lab=VSS global=false}
+N -70 0 40 0 {lab=MID}
+C {devices/lab_wire.sym} 0 0 0 0 {name=l4 sig_type=std_logic lab=MID}
+N 40 0 40 30 {lab=MID}
+C {devices/gnd.sym} 40 90 0 0 {name=l5 sig_type=std_logic lab=VSS global=false}
+T {first pole, 2 x 61 k = 122 k} -300 90 0 0 0.2 0.2 {}
+T {4.1 pF for tau2 0.5 us and low kT/C noise} 0 125 0 0 0.2 0.2 {}
+N 40 0 280 0 {lab=MID}
+N 320 0 430 0 {lab=VSS}
+N 430 0 540 0 {lab=VSS}
+C {devices/gnd.sym} 430 0 0 0 {name=l6 sig_type=std_logic lab=VSS global=false}
+N 320 30 320 60 {lab=TAIL}
+N 320 60 430 60 {lab=TAIL}
+N 430 60 540 60 {lab=TAIL}
+N 540 60 540 30 {lab=TAIL}
+C {devices/lab_wire.sym} 380 60 0 0 {name=l7 sig_type=std_logic lab=TAIL}
+N 430 60 430 150 {lab=TAIL}
+T {matches XM1} 150 70 0 0 0.2 0.2 {}
+T {40 um2 for 0.54 mV offset and low flicker} 560 70 0 0 0.2 0.2 {}
+N 320 -220 320 -250 {lab=VDD}
+N 320 -250 320 -270 {lab=VDD}
+C {devices/vdd.sym} 320 -270 0 0 {name=l8 sig_type=std_logic lab=VDD global=false}
+N 540 -220 540 -250 {lab=VDD}
+N 540 -250 540 -270 {lab=VDD}
+C {devices/vdd.sym} 540 -270 0 0 {name=l9 sig_type=std_logic lab=VDD global=false}
+N 360 -220 430 -220 {lab=DIODE}
+N 430 -220 500 -220 {lab=DIODE}
+N 540 -190 540 -30 {lab=DIODE}
+N 540 -120 430 -120 {lab=DIODE}
+N 430 -120 430 -220 {lab=DIODE}
+C {devices/lab_wire.sym} 480 -120 0 0 {name=l10 sig_type=std_logic lab=DIODE}
+N 320 -190 320 -30 {lab=N1}
+T {matches XM3} 100 -320 0 0 0.2 0.2 {}
+T {20 um2, long L keeps its gm and offset share low} 480 -320 0 0 0.2 0.2 {}
+N 430 180 430 210 {lab=VSS}
+N 430 210 430 230 {lab=VSS}
+C {devices/gnd.sym} 430 230 0 0 {name=l11 sig_type=std_logic lab=VSS global=false}
+N 620 180 620 210 {lab=VSS}
+N 620 210 620 230 {lab=VSS}
+C {devices/gnd.sym} 620 230 0 0 {name=l12 sig_type=std_logic lab=VSS global=false}
+N 470 180 580 180 {lab=ISH2}
+N 530 180 530 120 {lab=ISH2}
+N 530 120 620 120 {lab=ISH2}
+N 620 150 620 120 {lab=ISH2}
+N 620 120 680 120 {lab=ISH2}
+N 680 120 680 180 {lab=ISH2}
+N 680 120 760 120 {lab=ISH2}
+T {tail, 3 units for 6 uA, sets buffer noise} 160 215 0 0 0.2 0.2 {}
+T {bias diode, 2 uA unit} 700 200 0 0 0.2 0.2 {}
+N 1040 -250 1040 -280 {lab=VDD}
+N 1040 -280 1040 -300 {lab=VDD}
+C {devices/vdd.sym} 1040 -300 0 0 {name=l13 sig_type=std_logic lab=VDD global=false}
+N 1040 180 1040 210 {lab=VSS}
+N 1040 210 1040 230 {lab=VSS}
+C {devices/gnd.sym} 1040 230 0 0 {name=l14 sig_type=std_logic lab=VSS global=false}
+N 680 180 1000 180 {lab=ISH2}
+N 1040 -220 1040 150 {lab=BUF}
+T {same Vsg as XM3 at 4 uA, no systematic offset} 1080 -300 0 0 0.2 0.2 {}
+T {output sink, 2 units for 4 uA} 1080 215 0 0 0.2 0.2 {}
+N 320 -80 640 -80 {lab=N1}
+C {devices/lab_wire.sym} 380 -80 0 0 {name=l15 sig_type=std_logic lab=N1}
+N 640 -80 640 -250 {lab=N1}
+N 640 -250 1000 -250 {lab=N1}
+N 640 -200 700 -200 {lab=N1}
+N 700 -200 700 -170 {lab=N1}
+N 680 -140 660 -140 {lab=VSS}
+C {devices/gnd.sym} 660 -140 0 0 {name=l16 sig_type=std_logic lab=VSS global=false}
+N 700 -110 700 -90 {lab=NZ}
+N 700 -90 920 -90 {lab=NZ}
+N 920 -90 920 -110 {lab=NZ}
+C {devices/lab_wire.sym} 850 -90 0 0 {name=l17 sig_type=std_logic lab=NZ}
+N 920 -170 920 -200 {lab=BUF}
+N 920 -200 1040 -200 {lab=BUF}
+T {50 k, above 1/gm of XM6, zero in the left half plane} 660 -235 0 0 0.2 0.2 {}
+T {1 pF, loop crossing near 7 MHz} 880 -40 0 0 0.2 0.2 {}
+N 580 0 1040 0 {lab=BUF}
+C {devices/lab_wire.sym} 760 0 0 0 {name=l18 sig_type=std_logic lab=BUF}
+N 1040 0 1110 0 {lab=BUF}
+N 1170 0 1250 0 {lab=R2}
+C {devices/lab_wire.sym} 1200 0 0 0 {name=l19 sig_type=std_logic lab=R2}
+C {devices/gnd.sym} 1140 20 0 0 {name=l20 sig_type=std_logic lab=VSS global=false}
+C {devices/gnd.sym} 1280 20 0 0 {name=l21 sig_type=std_logic lab=VSS global=false}
+N 1310 0 1640 0 {lab=OUT}
+N 1420 0 1420 30 {lab=OUT}
+C {devices/gnd.sym} 1420 90 0 0 {name=l22 sig_type=std_logic lab=VSS global=false}
+T {second pole, equal to the first} 1100 90 0 0 0.2 0.2 {}
+T {equal to XC1} 1380 125 0 0 0.2 0.2 {}
+N -290 0 -290 30 {lab=IN}
+N -180 0 -180 30 {lab=R1}
+N 190 0 190 30 {lab=MID}
+N 360 60 360 90 {lab=TAIL}
+N 470 -220 470 -190 {lab=DIODE}
+N 600 -80 600 -50 {lab=N1}
+N 760 -90 760 -60 {lab=NZ}
+N 880 0 880 30 {lab=BUF}
+N 1220 0 1220 30 {lab=R2}
+N 1570 0 1570 30 {lab=OUT}
+N 860 180 860 210 {lab=ISH2}
+T {Shaper 2, RC-RC low-pass} -200 -410 0 0 0.3 0.3 {}
+T {The poles are built as buffered RC-RC rather than Sallen-Key, because the buffer noise then passes R2 C2 instead of reaching the comparator unfiltered.} -200 -375 0 0 0.2 0.2 {}
+T {Supply symbols are local (global=false), so VDD and VSS stay pins of the subcircuit.} -200 -350 0 0 0.2 0.2 {}
