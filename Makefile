@@ -47,7 +47,15 @@ signoff: netlist
 results:
 	$(PYTHON) tools/results_table.py
 
-mc layout trim datasheet:
+# Draw the core in Magic and count its DRC errors with Magic's full rules.
+# Magic exits 0 after a Tcl error, so the script's last line is required.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null | tee build/layout.log
+	@grep -q "^layout: done" build/layout.log || { echo "make layout: the layout script failed"; exit 1; }
+
+mc trim datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,0 +1,763 @@
+# Mitpix core layout
+
+# Input device of the charge amplifier
+set input_width 150
+set input_length 0.7
+set input_fingers 30
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build layout]
+file mkdir $build
+cd $build
+drc off
+crashbackups stop
+
+# Start from empty cells, because load would add to the last run's views,
+# and leave no GDS behind from an earlier run
+foreach stale [glob -nocomplain *.mag core.gds] {
+    file delete $stale
+}
+
+# Painting on the 5 nm grid
+
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [grid [expr {min($x1, $x2)}]]
+    set right [grid [expr {max($x1, $x2)}]]
+    set bottom [grid [expr {min($y1, $y2)}]]
+    set top [grid [expr {max($y1, $y2)}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Orthogonal path through x y pairs, square at every corner
+proc path {layer width args} {
+    set half [expr {$width / 2.0}]
+    for {set index 0} {$index + 3 < [llength $args]} {incr index 2} {
+        lassign [lrange $args $index [expr {$index + 3}]] x1 y1 x2 y2
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# Vias with their metal landings
+
+proc via1 {x y} {
+    square m1 $x $y 0.32
+    square m2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.37
+    square m3 $x $y 0.33
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.38
+    square m4 $x $y 0.33
+    square via3 $x $y 0.32
+}
+
+proc via12 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# Metal2 to metal4, with enough metal3 for its minimum area
+proc via23 {x y} {
+    via2 $x $y
+    via3 $x $y
+    square m3 $x $y 0.5
+}
+
+# Label a port on metal
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Draw one kit device, centred on the origin of a cell of its own
+proc device {cell type args} {
+    load $cell
+    set params [sky130::${type}_defaults]
+    foreach {key value} $args {
+        dict set params $key $value
+    }
+    box values 0 0 0 0
+    sky130::${type}_draw $params
+    save $cell
+    puts "layout: drew $cell ($type $args)"
+}
+
+# Place a cell with its origin at x, y
+proc place {cell instance x y {orientation ""}} {
+    box values 0 0 0 0
+    if {$orientation eq ""} {
+        getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    } else {
+        getcell $cell $orientation child 0 0 parent [grid $x]um [grid $y]um
+    }
+    identify $instance
+}
+
+# Place a unit array: a row of identical units for each name, y, orientation
+proc place_array {unit columns pitch rows} {
+    foreach {name y orientation} $rows {
+        for {set column 0} {$column < $columns} {incr column} {
+            place $unit ${name}$column [expr {$column * $pitch}] $y $orientation
+        }
+    }
+}
+
+# Tap ring of p+ diffusion with metal1 on every side, centre lines given
+proc tap_ring {x1 y1 x2 y2} {
+    set half 0.085
+    foreach {a b c d horizontal} [list $x1 $y1 $x2 $y1 1  $x1 $y2 $x2 $y2 1 \
+                                      $x1 $y1 $x1 $y2 0  $x2 $y1 $x2 $y2 0] {
+        rect psd [expr {$a - $half}] [expr {$b - $half}] [expr {$c + $half}] [expr {$d + $half}]
+        rect li [expr {$a - $half}] [expr {$b - $half}] [expr {$c + $half}] [expr {$d + $half}]
+        rect m1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+        if {$horizontal} {
+            rect psc [expr {$a + 0.3}] [expr {$b - $half}] [expr {$c - 0.3}] [expr {$d + $half}]
+            rect mcon [expr {$a + 0.3}] [expr {$b - $half}] [expr {$c - 0.3}] [expr {$d + $half}]
+        } else {
+            rect psc [expr {$a - $half}] [expr {$b + 0.3}] [expr {$c + $half}] [expr {$d - 0.3}]
+            rect mcon [expr {$a - $half}] [expr {$b + 0.3}] [expr {$c + $half}] [expr {$d - 0.3}]
+        }
+    }
+}
+
+# First shaper stage
+
+# Draw the shaper devices
+device sh1_sink sky130_fd_pr__nfet_01v8 w 4 l 2 nf 7 doverlap 0 viagt 100 viagb 100
+device sh1_pair sky130_fd_pr__nfet_01v8 w 5 l 2 nf 8 viagt 100 viagb 100
+device sh1_mirror sky130_fd_pr__pfet_01v8_lvt w 2.5 l 4 nf 4 viagt 100 viagb 100
+device sh1_output sky130_fd_pr__pfet_01v8_lvt w 2 l 1 viagt 100 viagb 100
+device sh1_rz sky130_fd_pr__res_high_po_0p35 l 50 viagt 100 viagb 100
+device sh1_rs sky130_fd_pr__res_high_po_0p35 l 233 nx 10 viagt 100 viagb 100
+device sh1_cc sky130_fd_pr__cap_mim_m3_1 w 10 l 10
+device sh1_cs sky130_fd_pr__cap_mim_m3_1 w 10.2 l 10.2
+
+load shaper1
+set shaper_width 242.5
+set shaper_height 36.8
+
+# Amplifier rows, right end of the stage
+set amp_x 222.0
+set sink_y 15.6
+set pair_y 24.0
+set mirror_x 221.0
+set mirror_y 31.0
+set output_x 234.5
+
+# Metal3 columns beside the rows
+set vss_column 208.2
+set n1_column 209.0
+set diode_column 209.8
+set tail_column 210.6
+set out_column 238.4
+set sum_column 239.5
+
+# Place the shaper devices, Rs along the whole bottom edge
+set rs_x 121.5
+set rs_y 6.4
+set cc_x 187.0
+set cs_x 201.0
+set cap_y 18.5
+set rz_x 178.0
+set rz_y 33.5
+place sh1_rs xrs $rs_x $rs_y 90
+place sh1_sink xsink $amp_x $sink_y
+place sh1_pair xpair $amp_x $pair_y
+place sh1_mirror xmirror $mirror_x $mirror_y
+place sh1_output xm6 $output_x $mirror_y
+place sh1_cc xcc $cc_x $cap_y
+place sh1_cs xcs $cs_x $cap_y
+place sh1_rz xrz $rz_x $rz_y 90
+
+# Draw the supply rails
+hwire m2 0.6 0 $shaper_width 1.2
+hwire m2 36.2 205.0 $shaper_width 1.2
+
+# Join the ten Rs segments into one serpentine, both ends on the right
+proc rs_strip {index} {
+    global rs_y
+    return [expr {$rs_y - 3.735 + 0.83 * ($index - 1)}]
+}
+for {set index 1} {$index < 10} {incr index} {
+    set lower [expr {[rs_strip $index] - 0.125}]
+    set upper [expr {[rs_strip [expr {$index + 1}]] + 0.125}]
+    if {$index % 2} {
+        rect m1 [expr {$rs_x - 118.55}] $lower [expr {$rs_x - 117.3}] $upper
+    } else {
+        rect m1 [expr {$rs_x + 117.3}] $lower [expr {$rs_x + 118.55}] $upper
+    }
+}
+
+# Tie the Rs guard ring to VSS at both ends
+foreach side {-1 1} {
+    set x [expr {$rs_x + $side * 119.145}]
+    via1 $x $rs_y
+    vwire m2 $x 0 $rs_y 0.32
+}
+
+# Sink row: MT1, MS1, MT2, MB, MT3, MS2, MS3 on four rails
+set sink_roles {TAIL OUT TAIL ISH1 TAIL OUT OUT}
+foreach {net offset} {VSS 1.45 TAIL 0.6 OUT -0.25 ISH1 -1.1} {
+    set rail($net) [expr {$sink_y + $offset}]
+}
+hwire m2 $rail(VSS) [expr {$amp_x - 9.9}] [expr {$amp_x + 9.9}] 0.4
+hwire m2 $rail(TAIL) $tail_column [expr {$amp_x + 9.9}] 0.4
+hwire m2 $rail(OUT) [expr {$amp_x - 9.9}] $out_column 0.4
+hwire m2 $rail(ISH1) [expr {$amp_x - 9.9}] $shaper_width 0.4
+for {set unit 0} {$unit < 7} {incr unit} {
+    set center [expr {$amp_x + ($unit - 3) * 2.86}]
+    set side [expr {$unit % 2 ? 1 : -1}]
+    via1 [expr {$center + $side * 1.145}] $rail([lindex $sink_roles $unit])
+    via1 [expr {$center - $side * 1.145}] $rail(VSS)
+}
+
+# Strap the sink gates, with MB's drain as the diode
+hwire m1 [expr {$sink_y + 2.275}] [expr {$amp_x - 3 * 2.86 - 0.98}] [expr {$amp_x + 3 * 2.86 + 0.98}] 0.23
+rect m1 [expr {$amp_x + 1.03}] [expr {$sink_y + 1.9}] [expr {$amp_x + 1.26}] [expr {$sink_y + 2.2}]
+
+# Tie the sink ring to its VSS rail, the pair's ring and the VSS column
+foreach x [list [expr {$amp_x - 7.0}] [expr {$amp_x + 7.0}]] {
+    via1 $x [expr {$sink_y + 2.785}]
+    vwire m2 $x $rail(VSS) [expr {$sink_y + 2.785}] 0.32
+}
+foreach x [list [expr {$amp_x - 9.45}] [expr {$amp_x + 9.45}]] {
+    vwire m1 $x [expr {$sink_y + 2.785}] [expr {$pair_y - 3.285}] 0.3
+}
+via12 $vss_column [expr {$sink_y - 2.785}]
+hwire m1 [expr {$sink_y - 2.785}] $vss_column [expr {$amp_x - 10.0}] 0.23
+vwire m3 $vss_column 0.6 [expr {$sink_y - 2.785}] 0.4
+via2 $vss_column 0.6
+
+# Input pair: fingers ABBAABBA, A is XM1 (gate SUM), B is XM2 (gate VBL)
+set pair_pitch 2.29
+foreach {net offset} {DIODE 1.6 TAIL 0.5 N1 -0.6} {
+    set rail($net) [expr {$pair_y + $offset}]
+}
+hwire m2 $rail(DIODE) $diode_column [expr {$amp_x + 9.3}] 0.4
+hwire m2 $rail(TAIL) $tail_column [expr {$amp_x + 9.3}] 0.4
+hwire m2 $rail(N1) $n1_column [expr {$amp_x + 9.3}] 0.4
+set pair_contacts {DIODE TAIL N1 TAIL DIODE TAIL N1 TAIL DIODE}
+for {set contact 0} {$contact <= 8} {incr contact} {
+    via1 [expr {$amp_x + ($contact - 4) * $pair_pitch}] $rail([lindex $pair_contacts $contact])
+}
+
+# Strap the A gates on top to SUM and the B gates below to VBL
+set sum_strap [expr {$pair_y + 2.775}]
+set vbl_strap [expr {$pair_y - 2.775}]
+hwire m2 $sum_strap [expr {$amp_x - 8.2}] $sum_column 0.38
+hwire m2 $vbl_strap [expr {$amp_x - 6.0}] $shaper_width 0.38
+foreach finger {0 3 4 7} {
+    via1 [expr {$amp_x + ($finger - 3.5) * $pair_pitch}] $sum_strap
+}
+foreach finger {1 2 5 6} {
+    via1 [expr {$amp_x + ($finger - 3.5) * $pair_pitch}] $vbl_strap
+}
+
+# Mirror: fingers ABBA, A is the diode XM3, B is XM4
+set mirror_pitch 4.29
+foreach {net offset} {VDD 0.8 DIODE 0.0 N1 -0.8} {
+    set mrail($net) [expr {$mirror_y + $offset}]
+}
+hwire m2 $mrail(VDD) [expr {$mirror_x - 8.8}] [expr {$mirror_x + 8.8}] 0.4
+hwire m2 $mrail(DIODE) $diode_column [expr {$mirror_x + 8.8}] 0.4
+hwire m2 $mrail(N1) $n1_column [expr {$output_x + 0.16}] 0.4
+set mirror_contacts {DIODE VDD N1 VDD DIODE}
+for {set contact 0} {$contact <= 4} {incr contact} {
+    via1 [expr {$mirror_x + ($contact - 2) * $mirror_pitch}] $mrail([lindex $mirror_contacts $contact])
+}
+
+# Strap the mirror gates and tie them to both A drains
+set mirror_gate [expr {$mirror_y + 1.57}]
+hwire m1 $mirror_gate [expr {$mirror_x - 8.695}] [expr {$mirror_x + 8.695}] 0.23
+foreach contact {0 4} {
+    set x [expr {$mirror_x + ($contact - 2) * $mirror_pitch}]
+    rect m1 [expr {$x - 0.115}] [expr {$mirror_y + 1.15}] [expr {$x + 0.115}] $mirror_gate
+}
+
+# Tie the mirror sources and guard ring to the VDD rail
+foreach x [list [expr {$mirror_x - 6.5}] [expr {$mirror_x + 6.5}]] {
+    via1 $x [expr {$mirror_y + 2.08}]
+    vwire m2 $x $mrail(VDD) 36.2 0.32
+}
+
+# Output device XM6: drain to OUT, source to VDD, gate to N1
+set output_drain [expr {$output_x - 0.645}]
+set output_source [expr {$output_x + 0.645}]
+via12 $output_drain 31.5
+via1 $output_source 30.6
+via1 $output_source [expr {$mirror_y + 1.83}]
+vwire m2 $output_source 30.6 36.2 0.32
+via1 $output_x [expr {$mirror_y - 1.32}]
+vwire m2 $output_x [expr {$mirror_y - 1.32}] $mrail(N1) 0.32
+
+# Join the rows through the columns
+via2 $tail_column $rail(TAIL)
+via2 $tail_column [expr {$sink_y + 0.6}]
+vwire m3 $tail_column [expr {$sink_y + 0.6}] $rail(TAIL) 0.4
+via2 $diode_column $rail(DIODE)
+via2 $diode_column $mrail(DIODE)
+vwire m3 $diode_column $rail(DIODE) $mrail(DIODE) 0.4
+via2 $n1_column $rail(N1)
+via2 $n1_column $mrail(N1)
+via2 $n1_column $rz_y
+vwire m3 $n1_column $rail(N1) $rz_y 0.4
+
+# Wire Rz: N1 end to its column, NZ end down to Cc, guard ring to VSS
+via1 [expr {$rz_x + 26.0}] $rz_y
+hwire m2 $rz_y [expr {$rz_x + 26.0}] $n1_column 0.32
+via12 [expr {$rz_x - 26.0}] $rz_y
+path m3 0.4 [expr {$rz_x - 26.0}] $rz_y [expr {$rz_x - 26.0}] $cap_y [expr {$cc_x - 5.9}] $cap_y
+via1 [expr {$rz_x - 27.645}] $rz_y
+vwire m2 [expr {$rz_x - 27.645}] 0.6 $rz_y 0.32
+
+# Wire OUT: sink drains, XM6, both capacitor tops and the Rs end
+set out_bus 26.0
+via2 $out_column $rail(OUT)
+via12 $out_column [rs_strip 1]
+path m3 0.4 $shaper_width [rs_strip 1] $out_column [rs_strip 1] $out_column 31.5 $output_drain 31.5
+via3 $out_column $out_bus
+hwire m4 $out_bus [expr {$cc_x - 1.5}] [expr {$out_column + 0.2}] 1.0
+vwire m4 [expr {$cc_x - 0.5}] [expr {$cap_y + 4.0}] $out_bus 2.0
+vwire m4 [expr {$cs_x - 0.5}] [expr {$cap_y + 4.0}] $out_bus 2.0
+
+# Wire SUM: A gates, the Cs bottom plate and the other Rs end
+via2 $sum_column $sum_strap
+via12 $sum_column [rs_strip 10]
+vwire m3 $sum_column [rs_strip 10] $shaper_height 0.4
+via3 $sum_column $cap_y
+hwire m4 $cap_y [expr {$cs_x + 5.53}] [expr {$sum_column + 0.2}] 0.6
+
+# Label the ports of shaper1
+pin VSS m2 0 0 2.0 1.2
+pin VDD m2 [expr {$shaper_width - 2.0}] 35.6 $shaper_width 36.8
+pin SUM m3 [expr {$sum_column - 0.2}] [expr {$shaper_height - 0.6}] [expr {$sum_column + 0.2}] $shaper_height
+pin VBL m2 [expr {$shaper_width - 0.6}] [expr {$vbl_strap - 0.19}] $shaper_width [expr {$vbl_strap + 0.19}]
+pin ISH1 m2 [expr {$shaper_width - 0.6}] [expr {$rail(ISH1) - 0.2}] $shaper_width [expr {$rail(ISH1) + 0.2}]
+pin OUT m3 [expr {$shaper_width - 0.6}] [expr {[rs_strip 1] - 0.2}] $shaper_width [expr {[rs_strip 1] + 0.2}]
+save shaper1
+puts "layout: shaper1 placed and wired"
+
+# Unit arrays of the charge amplifier
+
+device mf_unit sky130_fd_pr__nfet_01v8 w 0.42 l 4 guard 0 botc 0
+device cf_unit sky130_fd_pr__cap_mim_m3_1 w 3.4 l 3.4
+
+# Channel tracks of both arrays share one pitch, so that OUT, IN, SUM and the
+# two VSS shields line up across the gap between them. IN runs between VSS
+# shields, and TP has one toward SUM, because a few fF from IN to OUT would
+# add to Cf (25 fF).
+set track_pitch 0.7
+
+# Metal1 stub from a transistor contact to a track, with its via
+proc mf_stub {x from to {via 1}} {
+    set end [expr {$to + ($to < $from ? -0.16 : 0.16)}]
+    rect m1 [expr {$x - 0.16}] $from [expr {$x + 0.16}] $end
+    if {$via} {
+        via1 $x $to
+    }
+}
+
+# Metal4 stub from a capacitor plate to a track, with its via
+proc cf_stub {x width from to {via 1}} {
+    set end [expr {$to + ($to < $from ? -0.165 : 0.165)}]
+    rect m4 [expr {$x - $width / 2.0}] $from [expr {$x + $width / 2.0}] $end
+    if {$via} {
+        via3 $x $to
+    }
+}
+
+# Mf array: Mf at A6, its replica at B6, the 20 copies around them
+
+load mf_array
+set mf_pitch 5.4
+set mf_columns 13
+set mf_center [expr {6 * $mf_pitch}]
+set mf_last [expr {($mf_columns - 1) * $mf_pitch}]
+array set mf_row {D0 0.0 B 1.6 A 7.9 D3 9.5}
+set mf_ring_left -3.3
+set mf_ring_right [expr {$mf_last + 3.3}]
+set mf_ring_bottom -1.4
+set mf_ring_top 10.9
+set index 0
+foreach net {VG VLS SUM VSS4 IN VSS2 OUT} {
+    set mf_track($net) [expr {$mf_row(B) + 1.0 + $index * $track_pitch}]
+    incr index
+}
+
+# Place the rows, gates of A and D3 facing each other, as those of B and D0
+place_array mf_unit $mf_columns $mf_pitch [list md0_ $mf_row(D0) "" mb_ $mf_row(B) v \
+    ma_ $mf_row(A) "" md3_ $mf_row(D3) v]
+tap_ring $mf_ring_left $mf_ring_bottom $mf_ring_right $mf_ring_top
+
+# Wire a row of active units, left contact to the drain net's track
+proc wire_mf_row {row} {
+    global mf_pitch mf_columns mf_row mf_track
+    set pad [expr {$row eq "A" ? $mf_row(A) + 0.055 : $mf_row(B) - 0.055}]
+    for {set column 1} {$column < $mf_columns - 1} {incr column} {
+        set x [expr {$column * $mf_pitch}]
+        if {$column == 6} {
+            lassign [expr {$row eq "A" ? {IN OUT} : {VG VLS}}] drain source
+        } else {
+            lassign {SUM OUT} drain source
+        }
+        mf_stub [expr {$x - 2.145}] $pad $mf_track($drain)
+        mf_stub [expr {$x + 2.145}] $pad $mf_track($source)
+    }
+}
+wire_mf_row A
+wire_mf_row B
+
+# Draw the tracks, each only as far as its units
+set mf_left [expr {$mf_ring_left - 2.0}]
+set mf_right [expr {$mf_ring_right + 2.0}]
+foreach net {OUT VSS2 VSS4 SUM} {
+    hwire m2 $mf_track($net) $mf_left $mf_right 0.4
+}
+hwire m2 $mf_track(IN) $mf_left [expr {$mf_center - 1.8}] 0.4
+hwire m2 $mf_track(VLS) [expr {$mf_center + 1.8}] $mf_right 0.4
+hwire m2 $mf_track(VG) [expr {$mf_center - 2.5}] $mf_right 0.4
+foreach net {VSS2 VSS4} {
+    via1 $mf_ring_left $mf_track($net)
+    via1 $mf_ring_right $mf_track($net)
+}
+
+# Strap the gates of A and B, joined by the VG line between columns 11 and 12
+set vg_line [expr {11 * $mf_pitch + 2.7}]
+hwire m1 [expr {$mf_row(A) + 0.33}] [expr {$mf_pitch - 1.98}] [expr {$vg_line + 0.115}] 0.23
+hwire m1 [expr {$mf_row(B) - 0.33}] [expr {$mf_pitch - 1.98}] [expr {$vg_line + 0.115}] 0.23
+vwire m1 $vg_line [expr {$mf_row(B) - 0.445}] [expr {$mf_row(A) + 0.445}] 0.23
+via1 $vg_line $mf_track(VG)
+
+# Tie the dummy rows to the ring: gates along the row, contacts outward
+foreach row {D0 D3} gate {0.33 -0.33} edge [list $mf_ring_bottom $mf_ring_top] {
+    hwire m1 [expr {$mf_row($row) + $gate}] $mf_ring_left $mf_ring_right 0.23
+    set pad [expr {$mf_row($row) + ($row eq "D0" ? 0.055 : -0.055)}]
+    for {set column 0} {$column < $mf_columns} {incr column} {
+        set x [expr {$column * $mf_pitch}]
+        mf_stub [expr {$x - 2.145}] $pad $edge 0
+        mf_stub [expr {$x + 2.145}] $pad $edge 0
+    }
+}
+
+# Tie the dummy columns: gates out to the ring, contacts to the VSS tracks
+foreach column [list 0 [expr {$mf_columns - 1}]] edge [list $mf_ring_left $mf_ring_right] {
+    set x [expr {$column * $mf_pitch}]
+    set gate_end [expr {$column == 0 ? $x + 1.98 : $x - 1.98}]
+    hwire m1 [expr {$mf_row(A) + 0.33}] $edge $gate_end 0.23
+    hwire m1 [expr {$mf_row(B) - 0.33}] $edge $gate_end 0.23
+    foreach contact {-2.145 2.145} {
+        rect m1 [expr {$x + $contact - 0.16}] [expr {$mf_row(B) - 0.055}] \
+            [expr {$x + $contact + 0.16}] [expr {$mf_row(A) + 0.055}]
+        via1 [expr {$x + $contact}] $mf_track(VSS2)
+        via1 [expr {$x + $contact}] $mf_track(VSS4)
+    }
+}
+
+# Label the ports of the array
+pin IN m2 $mf_left [expr {$mf_track(IN) - 0.2}] [expr {$mf_left + 0.4}] [expr {$mf_track(IN) + 0.2}]
+foreach net {OUT SUM VG VLS} {
+    pin $net m2 [expr {$mf_right - 0.4}] [expr {$mf_track($net) - 0.2}] $mf_right [expr {$mf_track($net) + 0.2}]
+}
+pin VSS m2 $mf_left [expr {$mf_track(VSS2) - 0.2}] [expr {$mf_left + 0.4}] [expr {$mf_track(VSS2) + 0.2}]
+save mf_array
+puts "layout: mf_array placed and wired"
+
+# Cf array: Cf at A6, the test capacitor at B6, the 20 copies around them
+
+load cf_array
+set cf_pitch 6.6
+set cf_columns 13
+set cf_center [expr {6 * $cf_pitch}]
+set cf_last [expr {($cf_columns - 1) * $cf_pitch}]
+array set cf_row {D0 0.0 B 5.2 A 16.1 D3 21.3}
+set frame_left -3.63
+set frame_right [expr {$cf_last + 3.63}]
+set frame_bottom -2.6
+set frame_top 23.9
+set index 0
+foreach net {TP VSS6 SUM VSS4 IN VSS2 OUT} {
+    set cf_track($net) [expr {$cf_row(B) + 3.34 + $index * $track_pitch}]
+    incr index
+}
+
+# Top plate is on the left of each unit, the bottom plate comes up on the right
+set top_plate -0.73
+set bottom_plate 2.37
+
+place_array cf_unit $cf_columns $cf_pitch [list cd0_ $cf_row(D0) "" cb_ $cf_row(B) "" \
+    ca_ $cf_row(A) "" cd3_ $cf_row(D3) ""]
+
+# Wire a row of active units, top plate then bottom plate
+proc wire_cf_row {row} {
+    global cf_pitch cf_columns cf_row cf_track top_plate bottom_plate
+    for {set column 1} {$column < $cf_columns - 1} {incr column} {
+        set x [expr {$column * $cf_pitch}]
+        if {$column == 6} {
+            lassign [expr {$row eq "A" ? {IN OUT} : {TP IN}}] top bottom
+        } else {
+            lassign {OUT SUM} top bottom
+        }
+        cf_stub [expr {$x + $top_plate}] 0.6 $cf_row($row) $cf_track($top)
+        cf_stub [expr {$x + $bottom_plate}] 0.48 $cf_row($row) $cf_track($bottom)
+    }
+}
+wire_cf_row A
+wire_cf_row B
+
+# Draw the tracks, each only as far as its units
+set cf_left [expr {$frame_left - 2.0}]
+set cf_right [expr {$frame_right + 2.0}]
+foreach net {OUT SUM} {
+    hwire m3 $cf_track($net) [expr {$cf_pitch - 1.2}] $cf_right 0.4
+}
+hwire m3 $cf_track(IN) $cf_left $cf_right 0.4
+hwire m3 $cf_track(TP) $cf_left [expr {$cf_center - 0.2}] 0.4
+foreach net {VSS2 VSS4} {
+    hwire m3 $cf_track($net) [expr {$frame_left - 0.3}] $cf_right 0.4
+}
+hwire m3 $cf_track(VSS6) [expr {$frame_left - 0.3}] [expr {$cf_center + 0.3}] 0.4
+
+# Tie both plates of every dummy to a metal4 frame, which holds the VSS tracks
+path m4 0.6 $frame_left $frame_bottom $frame_right $frame_bottom $frame_right $frame_top \
+    $frame_left $frame_top $frame_left $frame_bottom
+foreach net {VSS2 VSS4 VSS6} {
+    via3 $frame_left $cf_track($net)
+}
+foreach net {VSS2 VSS4} {
+    via3 $frame_right $cf_track($net)
+}
+for {set column 0} {$column < $cf_columns} {incr column} {
+    set x [expr {$column * $cf_pitch}]
+    foreach row {D0 D3} edge [list $frame_bottom $frame_top] {
+        cf_stub [expr {$x + $top_plate}] 0.6 $cf_row($row) $edge 0
+        cf_stub [expr {$x + $bottom_plate}] 0.48 $cf_row($row) $edge 0
+    }
+}
+foreach column [list 0 [expr {$cf_columns - 1}]] edge [list $frame_left $frame_right] {
+    set x [expr {$column * $cf_pitch}]
+    set inner [expr {$column == 0 ? $x + $bottom_plate : $x + $top_plate}]
+    foreach row {A B} side {1 -1} {
+        set bar [expr {$cf_row($row) + $side * 2.6}]
+        cf_stub [expr {$x + $top_plate}] 0.6 $cf_row($row) $bar 0
+        cf_stub [expr {$x + $bottom_plate}] 0.48 $cf_row($row) $bar 0
+        hwire m4 $bar $edge $inner 0.6
+    }
+}
+
+# Label the ports of the array
+foreach net {IN TP} {
+    pin $net m3 $cf_left [expr {$cf_track($net) - 0.2}] [expr {$cf_left + 0.4}] [expr {$cf_track($net) + 0.2}]
+}
+foreach net {OUT SUM} {
+    pin $net m3 [expr {$cf_right - 0.4}] [expr {$cf_track($net) - 0.2}] $cf_right [expr {$cf_track($net) + 0.2}]
+}
+pin VSS m4 [expr {$frame_left - 0.3}] 8.0 [expr {$frame_left + 0.3}] 8.6
+save cf_array
+puts "layout: cf_array placed and wired"
+
+# Input device XM1, interdigitated, source and bulk on VDD
+
+set finger_width [expr {double($input_width) / $input_fingers}]
+device xm1_device sky130_fd_pr__pfet_01v8_lvt w $finger_width l $input_length \
+    nf $input_fingers viagt 100 viagb 100
+
+load input_device
+place xm1_device xm1 0 0
+
+# Contact pitch is L + 0.29, gate contacts sit 0.32 beyond the diffusion
+# and the guard ring 0.83 beyond it, as the kit's generator draws them
+set finger_pitch [expr {$input_length + 0.29}]
+set half_width [expr {$finger_width / 2.0}]
+set gate_y [expr {$half_width + 0.32}]
+set ring_y [expr {$half_width + 0.83}]
+set ring_x [expr {(($input_fingers - 1) * $finger_pitch + $input_length + 1.43) / 2.0}]
+set first_contact [expr {-$input_fingers / 2.0 * $finger_pitch}]
+set last_contact [expr {-$first_contact}]
+
+# Put the even contacts, both outer ones among them, on VDD and the odd on N1
+hwire m2 [expr {$half_width / 2.0}] [expr {$first_contact - 0.3}] [expr {$last_contact + 0.3}] \
+    [expr {$half_width - 0.6}]
+hwire m2 [expr {-$half_width / 2.0}] [expr {$first_contact - 0.3}] [expr {$ring_x + 1.5}] \
+    [expr {$half_width - 0.6}]
+for {set contact 0} {$contact <= $input_fingers} {incr contact} {
+    set x [expr {$first_contact + $contact * $finger_pitch}]
+    via1 $x [expr {($contact % 2 ? -1 : 1) * $half_width / 2.0}]
+}
+
+# Strap the gates at both ends of the fingers, IN on the lower strap
+foreach side {1 -1} {
+    hwire m1 [expr {$side * $gate_y}] [expr {$first_contact - 0.115}] [expr {$last_contact + 0.115}] 0.23
+}
+hwire m2 [expr {-$gate_y}] [expr {-$ring_x - 1.5}] [expr {$ring_x + 1.5}] 0.32
+for {set finger 2} {$finger < $input_fingers} {incr finger 5} {
+    via1 [expr {$first_contact + ($finger + 0.5) * $finger_pitch}] [expr {-$gate_y}]
+}
+
+# Tie the sources and the guard ring up to a VDD strap
+set strap_y [expr {$ring_y + 1.2}]
+hwire m2 $strap_y [expr {-$ring_x}] $ring_x 0.6
+foreach fraction {-0.8 -0.4 0.0 0.4 0.8} {
+    set x [expr {$first_contact + round((1 + $fraction) * $input_fingers / 4.0) * 2 * $finger_pitch}]
+    via1 $x $ring_y
+    vwire m2 $x [expr {$half_width / 2.0}] $strap_y 0.32
+}
+
+# Label the ports of the input device
+pin IN m2 [expr {-$ring_x - 1.5}] [expr {-$gate_y - 0.16}] [expr {-$ring_x - 1.1}] [expr {-$gate_y + 0.16}]
+pin N1 m2 [expr {$ring_x + 1.1}] [expr {-$half_width + 0.3}] [expr {$ring_x + 1.5}] -0.3
+pin VDD m2 [expr {-$ring_x}] [expr {$strap_y - 0.3}] [expr {-$ring_x + 0.6}] [expr {$strap_y + 0.3}]
+save input_device
+puts "layout: input_device placed and wired (W = $input_width, L = $input_length, nf = $input_fingers)"
+
+# Core: shaper1 and the parts of the charge amplifier drawn so far
+
+load core
+set core_width 245.0
+set vdd_rail 217.4
+
+# Place the blocks, the arrays at the height where their tracks line up
+set input_x 22.0
+set input_y 205.0
+set cf_x 46.0
+set cf_y 190.0
+set mf_x 140.0
+set mf_y [expr {$cf_y + $cf_track(OUT) - $mf_track(OUT)}]
+place shaper1 xshaper1 0 0
+place input_device xinput $input_x $input_y
+place cf_array xcf $cf_x $cf_y
+place mf_array xmf $mf_x $mf_y
+
+# Wire VDD: top rail, input device, and a strap down the right edge to shaper1
+hwire m2 $vdd_rail 0 $core_width 1.2
+foreach offset {-10.0 10.0} {
+    vwire m2 [expr {$input_x + $offset}] [expr {$input_y + $strap_y}] $vdd_rail 0.6
+}
+hwire m2 36.2 [expr {$shaper_width - 0.5}] 243.9 1.2
+via2 243.5 36.2
+via2 243.5 $vdd_rail
+vwire m3 243.5 36.2 $vdd_rail 0.6
+
+# Wire VSS: the Cf frame down the left edge to the shaper1 rail
+path m4 1.2 [expr {$cf_x + $frame_left}] [expr {$cf_y + $frame_bottom}] 0.9 [expr {$cf_y + $frame_bottom}] 0.9 0.6
+via23 0.9 0.6
+
+# Wire IN from the left edge through the input device gates to the Cf array
+set in_y [expr {$input_y - $gate_y}]
+set in_jog [expr {$cf_x + $cf_left + 0.25}]
+hwire m2 $in_y 0 [expr {$input_x - $ring_x - 1.0}] 0.32
+path m2 0.4 [expr {$input_x + $ring_x + 1.0}] $in_y $in_jog $in_y $in_jog [expr {$cf_y + $cf_track(IN)}]
+via2 $in_jog [expr {$cf_y + $cf_track(IN)}]
+
+# Wire TP from the left edge to the test capacitor
+hwire m3 [expr {$cf_y + $cf_track(TP)}] 0 [expr {$cf_x + $cf_left + 0.2}] 0.4
+
+# Join the lined-up tracks of the two arrays
+set junction [expr {$cf_x + $cf_right + 1.2}]
+foreach net {OUT VSS2 IN VSS4 SUM} {
+    set y [expr {$cf_y + $cf_track($net)}]
+    hwire m3 $y [expr {$cf_x + $cf_right - 0.2}] [expr {$junction + 0.2}] 0.4
+    via2 $junction $y
+    hwire m2 $y [expr {$junction - 0.2}] [expr {$mf_x + $mf_left + 0.2}] 0.4
+}
+
+# Wire SUM down the right side to shaper1 and OUT to the right edge
+set mf_end [expr {$mf_x + $mf_right}]
+hwire m2 [expr {$mf_y + $mf_track(SUM)}] [expr {$mf_end - 0.2}] [expr {$sum_column + 0.2}] 0.4
+via2 $sum_column [expr {$mf_y + $mf_track(SUM)}]
+vwire m3 $sum_column [expr {$shaper_height - 0.6}] [expr {$mf_y + $mf_track(SUM)}] 0.4
+via2 $sum_column 120.0
+hwire m2 120.0 $sum_column $core_width 0.4
+hwire m2 [expr {$mf_y + $mf_track(OUT)}] [expr {$mf_end - 0.2}] $core_width 0.4
+
+# Bring the shaper1 ports out to the right edge
+hwire m3 [rs_strip 1] $shaper_width $core_width 0.4
+hwire m2 $vbl_strap $shaper_width $core_width 0.38
+hwire m2 $rail(ISH1) $shaper_width $core_width 0.4
+
+# Label the ports of the core
+set edge [expr {$core_width - 0.6}]
+pin VDD m2 0 [expr {$vdd_rail - 0.6}] 2.0 [expr {$vdd_rail + 0.6}]
+pin VSS m2 0 0 2.0 1.2
+pin IN m2 0 [expr {$in_y - 0.16}] 0.6 [expr {$in_y + 0.16}]
+pin TP m3 0 [expr {$cf_y + $cf_track(TP) - 0.2}] 0.6 [expr {$cf_y + $cf_track(TP) + 0.2}]
+pin SH1 m3 $edge [expr {[rs_strip 1] - 0.2}] $core_width [expr {[rs_strip 1] + 0.2}]
+pin VBL m2 $edge [expr {$vbl_strap - 0.19}] $core_width [expr {$vbl_strap + 0.19}]
+pin ISH1 m2 $edge [expr {$rail(ISH1) - 0.2}] $core_width [expr {$rail(ISH1) + 0.2}]
+pin CSAOUT m2 $edge [expr {$mf_y + $mf_track(OUT) - 0.2}] $core_width [expr {$mf_y + $mf_track(OUT) + 0.2}]
+pin SUM m2 $edge 119.8 $core_width 120.2
+
+# Label the ports that only the undrawn parts of the amplifier use
+foreach net {PD RST ICSA ICAS IAON} y {60.0 75.0 90.0 105.0 120.0} {
+    pin $net m3 0 $y 1.0 [expr {$y + 0.4}]
+}
+save core
+puts "layout: core placed and wired"
+
+# Stream out and check
+
+# Write one GDS, every block a subcell of core, before any DRC run. Magic
+# leaves the poly resistor marker (86/20) out of every GDS written after its
+# first CIF pass of a session, a DRC check or an earlier write, and LVS then
+# reads res_high_po as res_generic_po.
+load core
+gds write core.gds
+puts "layout: wrote $build/core.gds"
+
+# Count the DRC errors of each block with Magic's full rules
+drc euclidean on
+drc style drc(full)
+set total 0
+foreach cell {shaper1 mf_array cf_array input_device core} {
+    load $cell
+    select top cell
+    box grow c 10um
+    drc check
+    drc catchup
+    set count 0
+    foreach {why boxes} [drc listall why] {
+        incr count [llength $boxes]
+        puts "drc: $cell: [llength $boxes] x $why"
+        foreach box [lrange $boxes 0 9] {
+            puts "drc:     at [lmap value $box {format %.3f [expr {$value * 0.005}]}]"
+        }
+    }
+    load $cell
+    select top cell
+    set size [lmap value [box size] {format %.2f [expr {$value * 0.005}]}]
+    puts "drc: $cell ([join $size { x }] um): $count errors"
+    incr total $count
+}
+if {$total > 0} {
+    puts "layout: FAILED with $total DRC errors"
+    exit 1
+}
+puts "layout: done, no DRC errors"
+exit 0
