@@ -40,7 +40,7 @@ Every figure below is from the schematic netlists (no layout is drawn yet), made
 | Hits from twenty 1 fC pulses after the wake (worse of 1 and 60 pA) | exactly 20 | 20 | 10 | 9 | open at both extremes |
 | Power-on settling, PD high | (stated) | 135 us | 413 us | 52 us | met |
 
-The model, the trim bench and its dispersion rows, the trim logic and its flow, the drawn core and the datasheet are not built yet, and their rows are open.
+The model, the trim bench and its dispersion rows, the trim logic and its flow, the datasheet and most of the drawn charge amplifier (see Drawn core) are not built yet, and their rows are open.
 
 ## Ports
 
@@ -81,8 +81,35 @@ Other targets:
 | `make corners` | every bench at every corner of the specification |
 | `make signoff` | `signoff run` on each configuration in `signoff/` |
 | `make results` | writes `doc/results.md` from the last sign-off run |
+| `make layout` | draws the core in Magic into `build/layout/` and checks it with Magic's DRC |
 
-`make mc`, `make layout`, `make trim` and `make datasheet` are not built yet and stop with an error.
+`make mc`, `make trim` and `make datasheet` are not built yet and stop with an error.
+
+## Drawn core
+
+The core (`csa` and `shaper1`) is drawn by one Magic Tcl script, `layout/core.tcl`. The PDK's device generators draw every device into a cell of its own, and the script places and wires these cells with plain paint, contacts and vias. `make layout` runs it, writes `build/layout/core.gds` with every block as a subcell, then counts the DRC errors of each block with Magic's full rules and fails on any. It takes a few seconds.
+
+![Drawn core](doc/layout.png)
+
+| Cell | Lower left in core (um) | Size (um) | Contents |
+|---|---|---|---|
+| `shaper1` | 0, 0 | 242.7 x 36.8 | the whole first shaper stage: OTA, Rz and Cc, Cs, and Rs as ten series res_high_po_0p35 segments along the bottom edge |
+| `input_device` | 5.1, 201.4 | 33.8 x 8.4 | input device XM1, pfet_01v8_lvt W = 150 um, L = 0.7 um, 30 interdigitated fingers, source and bulk on VDD |
+| `cf_array` | 40.4, 187.1 | 90.5 x 27.1 | Cf, the test capacitor and the 20 copies as 3.4 um cap_mim_m3_1 units |
+| `mf_array` | 134.7, 194.3 | 75.4 x 12.7 | Mf, its replica and the 20 copies as nfet_01v8 units of W = 0.42 um, L = 4 um |
+
+Each array has two active rows of eleven units, framed by a row and a column of dummies on every side. Mf is placed in the centre column of the upper row of its array with its replica just below it, Cf and the test capacitor take the same places in theirs, and the twenty copies fill the other places, so they are point-symmetric about the array centre. Every dummy is tied to VSS: the gate, source and drain of a transistor, and both plates of a capacitor. The tracks in the channel between the two rows line up from one array to the other. IN runs between grounded tracks, and TP has a grounded track between it and SUM. The input pair and the mirror of `shaper1` are interdigitated ABBAABBA and ABBA. You set the input device's width, length and finger count at the top of the script. The picture is made with `$PYTHON_EXE tools/layout_png.py build/layout/core.gds $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout.png`.
+
+| Port | Edge | Layer |
+|---|---|---|
+| VDD | top rail, left end | met2 |
+| VSS | bottom rail, left end | met2 |
+| IN, TP | left | met2, met3 |
+| PD, RST, ICSA, ICAS, IAON | left, not wired yet | met3 |
+| SH1, VBL, ISH1 | right, beside `shaper1` | met3, met2, met2 |
+| CSAOUT, SUM | right | met2 |
+
+The rest of the charge amplifier is not drawn yet: the cascode, the load, the filtered bias lines and their switches, the reset switch and its dummy, the hold and the small logic. The area kept free for it is x = 1.5 to 239.3 um, y = 37.5 to 186.5 um (about 35,000 um2), and the band above the Rs segments inside `shaper1` (x = 3 to 150 um, y = 12 to 36.8 um) is empty as well. The node n1 of the input device and the VG and VLS tracks of the Mf array end in stubs for it. LVS and extraction of the core are not part of `make layout` yet; they come with the core's own sign-off configuration once the charge amplifier is complete.
 
 ## Layout of the repository
 
@@ -92,4 +119,6 @@ Other targets:
 | `benches/` | ngspice decks, their shared environment `common.inc`, and the waveform measurements `measure.py` |
 | `signoff/` | the locked limits, the project configuration and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review table and the results by corner |
+| `layout/` | the Magic Tcl script of the drawn core |
+| `tools/` | the netlister, the results table and the layout picture |
+| `doc/` | design notes, the design review table, the results by corner and the layout picture |
