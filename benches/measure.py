@@ -38,6 +38,17 @@ def read_wrdata(path, columns):
     return times, values
 
 
+def check_window(times, start, stop):
+    """Refuse a window that is empty or reaches past the trace."""
+    if stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} is empty")
+    slack = 1e-9 * (times[-1] - times[0])
+    if stop > times[-1] + slack:
+        raise MeasureError(f"window ends at {stop:g} s, after the last sample at {times[-1]:g} s")
+    if start < times[0] - slack:
+        raise MeasureError(f"window starts at {start:g} s, before the first sample at {times[0]:g} s")
+
+
 def rising_edges(times, values, level, start, stop):
     """Count crossings of `level` from below, in start <= t < stop."""
     count = 0
@@ -60,6 +71,17 @@ def settle_time(times, values, start, stop, final, tolerance, least):
         if start <= t <= stop and abs(v - final) > tolerance * abs(final):
             last = t
     return last - start
+
+
+def crossing_time(times, values, level):
+    """First time the trace rises through `level`, interpolated."""
+    if values[0] >= level:
+        raise MeasureError(f"trace starts at {values[0]:g}, already above {level:g}")
+    for k in range(1, len(times)):
+        if values[k - 1] < level <= values[k]:
+            share = (level - values[k - 1]) / (values[k] - values[k - 1])
+            return times[k - 1] + share * (times[k] - times[k - 1])
+    raise MeasureError(f"trace never rises through {level:g}")
 
 
 def mean_between(times, values, start, stop):
@@ -95,6 +117,64 @@ def parse_level(text):
         raise MeasureError(f"level {text!r} is not a number")
 
 
+def count_edges(args):
+    level = parse_level(args.level)
+    if len(args.label) != len(args.window):
+        raise MeasureError("one --label for each --window")
+    times, (values,) = read_wrdata(args.file, 1)
+    for start, stop in args.window:
+        check_window(times, start, stop)
+    for label, (start, stop) in zip(args.label, args.window):
+        print(f"{label} = {rising_edges(times, values, level, start, stop)}")
+
+
+def worst_settling(args):
+    times, columns = read_wrdata(args.file, args.columns)
+
+    # split off the supply trace
+    events = [tuple(event) for event in args.event or []]
+    settled = list(range(1, args.columns + 1))
+    if args.supply is not None:
+        if not 1 <= args.supply <= args.columns:
+            raise MeasureError(f"--supply {args.supply} names no vector of {args.columns}")
+        settled.remove(args.supply)
+    if args.ramp:
+        if args.supply is None:
+            raise MeasureError("--ramp needs --supply")
+        stop, final_from, final_to = args.ramp
+        check_window(times, final_from, final_to)
+        supply = columns[args.supply - 1]
+        level = args.fraction * mean_between(times, supply, final_from, final_to)
+        start = crossing_time(times, supply, level)
+        print(f"supply crosses {level:.4g} V at {start * 1e6:.4g} us")
+        events.append((start, stop, final_from, final_to))
+    if not events:
+        raise MeasureError("no --event and no --ramp")
+    if not settled:
+        raise MeasureError("no vector left to settle")
+
+    # one floor for every vector, or one each
+    if len(args.least) == 1:
+        floors = args.least * len(settled)
+    elif len(args.least) == len(settled):
+        floors = args.least
+    else:
+        raise MeasureError(f"{len(args.least)} values of --least for {len(settled)} vectors")
+
+    worst = 0.0
+    for number, least in zip(settled, floors):
+        values = columns[number - 1]
+        for start, stop, final_from, final_to in events:
+            check_window(times, start, stop)
+            check_window(times, final_from, final_to)
+            final = mean_between(times, values, final_from, final_to)
+            delay = settle_time(times, values, start, stop, final, args.tolerance, least)
+            print(f"settle of vector {number} after {start * 1e6:.4g} us: "
+                  f"final {final:.4g}, {delay * 1e6:.4g} us")
+            worst = max(worst, delay)
+    print(f"{args.name} = {worst * 1e6:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
@@ -107,37 +187,30 @@ def main(argv=None):
                        metavar=("START", "STOP"))
     count.add_argument("--label", action="append", required=True)
 
-    settle = sub.add_parser("settle", help="settling time of a current after two events")
+    settle = sub.add_parser("settle", help="settling time of currents after events")
     settle.add_argument("file")
-    settle.add_argument("--event", nargs=4, type=float, action="append", required=True,
+    settle.add_argument("--event", nargs=4, type=float, action="append",
                         metavar=("START", "STOP", "FINAL_FROM", "FINAL_TO"))
+    settle.add_argument("--ramp", nargs=3, type=float,
+                        metavar=("STOP", "FINAL_FROM", "FINAL_TO"),
+                        help="event that starts as the supply crosses --fraction of its final value")
+    settle.add_argument("--supply", type=int,
+                        help="vector number of the supply trace, which is not settled itself")
+    settle.add_argument("--fraction", type=float, default=0.95)
     settle.add_argument("--tolerance", type=float, default=0.05)
     settle.add_argument("--columns", type=int, default=1,
                         help="vectors in the file; the worst of them is reported")
-    settle.add_argument("--least", type=float, required=True)
+    settle.add_argument("--least", type=float, nargs="+", required=True,
+                        help="final value below which a vector never came up, once or per vector")
     settle.add_argument("--name", required=True)
 
     args = parser.parse_args(argv)
     try:
         args.file = run_file(args.file)
         if args.command == "edges":
-            level = parse_level(args.level)
-            if len(args.label) != len(args.window):
-                raise MeasureError("one --label for each --window")
-            times, (values,) = read_wrdata(args.file, 1)
-            for label, (start, stop) in zip(args.label, args.window):
-                print(f"{label} = {rising_edges(times, values, level, start, stop)}")
+            count_edges(args)
         else:
-            times, columns = read_wrdata(args.file, args.columns)
-            worst = 0.0
-            for number, values in enumerate(columns, 1):
-                for start, stop, final_from, final_to in args.event:
-                    final = mean_between(times, values, final_from, final_to)
-                    delay = settle_time(times, values, start, stop, final, args.tolerance, args.least)
-                    print(f"settle of vector {number} after {start * 1e6:g} us: "
-                          f"final {final:.4g}, {delay * 1e6:.4g} us")
-                    worst = max(worst, delay)
-            print(f"{args.name} = {worst * 1e6:.6g}")
+            worst_settling(args)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
