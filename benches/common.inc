@@ -9,14 +9,15 @@
 .param vthr_level=0.9141
 .param vbl_level=0.9
 
-* test capacitor as drawn (one 3.4 um MIM unit), pin drive
+* test capacitance, the typical value until a bench measures its own corner
 .param cinj=25.2f
+
+* pin drive
 .param rpin=1k
 .param tedge=5n
 .param code=32
 .param supply_start=1
 .param supply_ramp=1n
-.param ileak_ac=1
 
 * supply and references through their source impedance
 VDD vdd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
@@ -28,7 +29,7 @@ RVTH vthr_src vthr 1k
 * detector: pixel, bond and pad, leakage
 Cpix in 0 700f
 Cpad in 0 200f
-Ileak 0 in dc {ileak} ac {ileak_ac}
+Ileak 0 in dc {ileak}
 
 * trim code held on pins
 VT5 trim5_src 0 {vdd*(floor(code/32)-2*floor(code/64))}
@@ -48,6 +49,12 @@ RT0 trim0_src trim0 {rpin}
 RTP tp_src tp 50
 RPD pd_src pd {rpin}
 RRST rst_src rst {rpin}
+
+* Spare test capacitor unit. A charge bench reads its charge from i(Vcal)
+* and sets cinj to it. The 100 ns ramp keeps the integration error below
+* 0.01 %, where a 1 ns step reads 0.45 % high.
+Vcal cal_src 0 pwl(0 0 10n 0 110n 1)
+xcal cal_src 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
 
 * the channel, its HIT into a counter flip-flop
 xdut in tp hit vthr vbl trim5 trim4 trim3 trim2 trim1 trim0 pd rst vdd 0 channel

@@ -34,8 +34,22 @@ VRST rst_src 0 0
 * seeded input noise current, sized below from .noise
 Inoise 0 in dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 
+* AC current at IN for the transimpedance
+Iac 0 in dc 0 ac 1
+
 .control
 set num_threads=1
+
+* test capacitance at this corner
+save i(Vcal)
+tran 0.1n 150n
+meas tran cal_charge integ i(Vcal) from=0 to=150n
+let cinj_ff = -cal_charge*1e15
+print cinj_ff
+let cinj_value = -cal_charge
+set cinj_value = "$&cinj_value"
+alterparam cinj = $cinj_value
+reset
 
 * output noise of the channel at the comparator input
 noise v(xdut.sh2) VTP dec 20 1k 100meg

@@ -16,6 +16,18 @@ VRST rst_src 0 0
 
 .control
 set num_threads=1
+
+* test capacitance at this corner
+save i(Vcal)
+tran 0.1n 150n
+meas tran cal_charge integ i(Vcal) from=0 to=150n
+let cinj_ff = -cal_charge*1e15
+print cinj_ff
+let cinj_value = -cal_charge
+set cinj_value = "$&cinj_value"
+alterparam cinj = $cinj_value
+reset
+
 save i(VDD) i(VBLS) i(VTHS) i(VTP) i(VPD) i(VRST) v(vdd) v(vbl_src) v(vthr_src) v(tp_src) v(pd_src) i(VT0) i(VT1) i(VT2) i(VT3) i(VT4) i(VT5) v(trim0_src) v(trim1_src) v(trim2_src) v(trim3_src) v(trim4_src) v(trim5_src)
 
 * active: every source that feeds the channel, over five pulse periods

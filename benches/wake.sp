@@ -34,6 +34,17 @@ VTP tp_src 0 pwl(0 0.1 140u {0.1+0*1e-15/cinj}
 .control
 set num_threads=1
 
+* test capacitance at this corner
+save i(Vcal)
+tran 0.1n 150n
+meas tran cal_charge integ i(Vcal) from=0 to=150n
+let cinj_ff = -cal_charge*1e15
+print cinj_ff
+let cinj_value = -cal_charge
+set cinj_value = "$&cinj_value"
+alterparam cinj = $cinj_value
+reset
+
 * settled baseline with the channel awake
 alterparam asleep = 0
 reset
