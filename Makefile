@@ -2,10 +2,10 @@
 
 CONFIG := signoff/mitpix.toml
 PYTHON ?= python3
-BENCHES := noise threshold count baseline wake power stability startup
+BENCHES := noise threshold count baseline wake power stability startup poweron
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlist typical corners check signoff results mc layout trim datasheet clean
+.PHONY: all netlist typical corners check signoff results noise-breakdown mc layout trim datasheet clean
 
 all: typical
 
@@ -46,6 +46,28 @@ signoff: netlist
 # Per-corner table of the last sign-off run
 results:
 	$(PYTHON) tools/results_table.py
+
+# Noise shares by device group, from schematic runs outside CI. The patterns
+# follow the device names of the schematics and must follow their renames.
+# signoff sim exits 1 for the rows that a corner misses (peaking_time is a tt
+# row), so its device file decides: the run folder is emptied first, and the
+# bench appends gain_mv last.
+NOISE_CORNERS := tt ss_cold ff_hot
+NOISE_RUNS := build/signoff/mitpix.sim.noise/spec/noise
+NOISE_GROUPS := \
+	--group 'input=*.xcsa.xm1.*' \
+	--group 'load=*.xcsa.xm3.*,*.xcsa.xm3c.*' \
+	--group 'lines=*.xcsa.xm4.*,*.xcsa.xrlf*,*.xcsa.xmls.*,*.xcsa.xm5.*,*.xcsa.xrcf*,*.xcsa.xmcs.*,*.xcsa.xmnb.*,*.xcsa.xmnd.*,*.xcsa.xrnf*,*.xcsa.xmns.*' \
+	--group 'bias=*.xbias.*' \
+	--group 'rs=*.xshaper1.xrs*' \
+	--group 'leakage=rshot'
+
+noise-breakdown: netlist
+	@for corner in $(NOISE_CORNERS); do \
+	    echo "noise-breakdown: $$corner"; \
+	    signoff sim -j 2 $(CONFIG) noise --corner $$corner --schematic || true; \
+	    $(PYTHON) benches/noise_shares.py $(NOISE_RUNS)/$$corner/noise_devices.txt $(NOISE_GROUPS) || exit 1; \
+	done
 
 mc layout trim datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -81,6 +81,7 @@ Other targets:
 | `make corners` | every bench at every corner of the specification |
 | `make signoff` | `signoff run` on each configuration in `signoff/` |
 | `make results` | writes `doc/results.md` from the last sign-off run |
+| `make noise-breakdown` | runs the noise bench on the schematics at tt, ss_cold and ff_hot and prints the ENC of each device group (input device, amplifier load, filtered bias lines, bias, Rs, leakage and the rest) |
 
 `make mc`, `make layout`, `make trim` and `make datasheet` are not built yet and stop with an error.
 
@@ -89,7 +90,7 @@ Other targets:
 | Path | Contents |
 |---|---|
 | `design/` | xschem leaf cells (`csa`, `shaper1`, `shaper2`, `comparator`, `trim_dac`, `bias`) and the SPICE levels above them (`core.spice`, `channel.spice`) |
-| `benches/` | ngspice decks, their shared environment `common.inc`, and the waveform measurements `measure.py` |
+| `benches/` | ngspice decks, their shared environment `common.inc`, the waveform measurements `measure.py` and the noise grouping `noise_shares.py` |
 | `signoff/` | the locked limits, the project configuration and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design notes, the design review table and the results by corner |
