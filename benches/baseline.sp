@@ -16,6 +16,8 @@ let baseline = v(xdut.sh2)
 set baseline_1p = "$&baseline"
 let headroom = (v(in) - v(xdut.csaout))*1000
 set csa_headroom_mv = "$&headroom"
+let headroom = (v(vbl) - v(xdut.csaout))*1000
+set copy_headroom_mv = "$&headroom"
 
 * operating point at 60 pA
 alterparam ileak = 60p
@@ -25,6 +27,7 @@ let baseline_1p = $baseline_1p
 let baseline_60p = v(xdut.sh2)
 let shift_mv = abs(baseline_60p - baseline_1p)*1000
 let csa_headroom_mv = $csa_headroom_mv
-print baseline_1p baseline_60p shift_mv csa_headroom_mv
+let copy_headroom_mv = $copy_headroom_mv
+print baseline_1p baseline_60p shift_mv csa_headroom_mv copy_headroom_mv
 .endc
 .end
