@@ -18,12 +18,13 @@ typical: netlist
 	signoff sim $(CONFIG) threshold --corner tt
 	signoff sim $(CONFIG) count --corner tt
 
-# Every bench at every corner of the specification
+# Every bench at every corner of the specification, failing at the end so
+# that one missed row does not hide the benches after it
 corners: netlist
-	@for bench in $(BENCHES); do \
+	@status=0; for bench in $(BENCHES); do \
 	    echo "corners: $$bench"; \
-	    signoff sim $(CONFIG) $$bench || exit 1; \
-	done
+	    signoff sim $(CONFIG) $$bench || status=1; \
+	done; exit $$status
 
 # Unit tests of the bench measurements, in a private environment
 VENV := build/venv
