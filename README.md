@@ -82,6 +82,7 @@ Other targets:
 | `make signoff` | `signoff run` on each configuration in `signoff/` |
 | `make results` | writes `doc/results.md` from the last sign-off run |
 | `make layout` | draws the core in Magic into `build/layout/` and checks it with Magic's DRC |
+| `make noise-breakdown` | runs the noise bench on the schematics at tt, ss_cold and ff_hot and prints the ENC of each device group (input device, amplifier load, filtered bias lines, bias, Rs, leakage and the rest) |
 
 `make mc`, `make trim` and `make datasheet` are not built yet and stop with an error.
 
@@ -116,7 +117,7 @@ The rest of the charge amplifier is not drawn yet: the cascode, the load, the fi
 | Path | Contents |
 |---|---|
 | `design/` | xschem leaf cells (`csa`, `shaper1`, `shaper2`, `comparator`, `trim_dac`, `bias`) and the SPICE levels above them (`core.spice`, `channel.spice`) |
-| `benches/` | ngspice decks, their shared environment `common.inc`, and the waveform measurements `measure.py` |
+| `benches/` | ngspice decks, their shared environment `common.inc`, the waveform measurements `measure.py` and the noise grouping `noise_shares.py` |
 | `signoff/` | the locked limits, the project configuration and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `layout/` | the Magic Tcl script of the drawn core |
