@@ -12,8 +12,8 @@ VRST rst_src 0 pwl(0 0 {supply_ramp} {vdd})
 
 .control
 set num_threads=1
-save v(xdut.xbody.iaon) v(xdut.xbody.xcore.xcsa.vg)
+save v(xdut.xbody.iaon) v(xdut.xbody.vg)
 tran 100n 5m 0 2u
-wrdata settle.data v(xdut.xbody.iaon) v(xdut.xbody.xcore.xcsa.vg)
+wrdata settle.data v(xdut.xbody.iaon) v(xdut.xbody.vg)
 .endc
 .end

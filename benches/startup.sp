@@ -46,7 +46,7 @@ Vmdac idac idac_load 0
 Vmaon iaon iaon_load 0
 
 * the blocks that the bias feeds, wired as in the channel
-xcore vdd 0 in tp vbl pd rst icsa_load icas_load iaon_load ish1_load sh1 csaout sum core
+xcore vdd 0 in tp vbl pd rst icsa_load icas_load iaon_load ish1_load sh1 csaout sum vg vlg vcg vnc core
 xshaper2 vdd 0 sh1 sh2 ish2_load shaper2
 xcomparator vdd 0 sh2 vthr hit ta tb icmp_load pd rst comparator
 xtrim vdd 0 idac_load trim0 trim1 trim2 trim3 trim4 trim5 ta tb trim_dac
