@@ -6,7 +6,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * global threshold, set once at tt for 0.5 fC and held everywhere
-.param vthr_level=0.9148
+.param vthr_level=0.9145
 .param vbl_level=0.9
 
 * test capacitance, the typical value until a bench measures its own corner

@@ -50,3 +50,29 @@ The wake rows pass at tt and miss at both extremes (`signoff run`, schematic). T
 - At ss_cold (1.7 V, -40 C) the cascode bias puts the input device drain at 1.55 V, 0.15 V below the supply, so the input device is in triode after the wake. The loop then recovers slowly, the shaper baseline is 16 mV off 20 us after PD falls and one HIT fires.
 
 Attempt 1 (recorded here, not kept): the cascode bias diode was given the current density of the cascode and its source was lowered by a 115 kohm resistor carrying 2.2 uA, to hold the input device at 0.25 V at every corner. The reset-state gain rose to 55 dB at ss_cold but stayed at 29 dB at ff_hot (the cascode saturation voltage of 0.32 V is the limit), and the normal gain at tt fell to 57.8 dB against the 60 dB row. The change was reverted. The telescopic cascode cannot hold both devices in saturation with the output at the input level at ff_hot, so the next attempt has to change the reset level of the output or the amplifier topology.
+
+Attempt 2 (kept): a wide-swing telescopic cascode. The cascode is 480/1.5 um (W/L 320, saturation voltage about 0.13 V at tt), and its gate comes from a replica of the cascode at 1/117 of the current whose source sits 0.35 V below VDD on 2 x 160 um of `res_high_po`. The input device then has 0.33 V at every corner. The wake rows now pass at every corner (false_hits 0, wake_hits 20 at 1 and 60 pA), but the gain at the reset level stays at 56 dB at tt and 35 dB at ff_hot, because at ff_hot the input device and the cascode share only VDD minus IN (0.46 V) with saturation voltages of 0.20 V and 0.16 V.
+
+Attempt 3 (not kept): a wider input device (300/1.0 um) to bring it into weak inversion, and separately the input current cut to 112 uA. The reset-level gain at ff_hot rose only to 36 dB and 40 dB, because the lower saturation voltage of the input device comes with a lower VSG, so the room left for the cascode does not grow. The wider device also raised the ENC at tt from 62 e- to 74 e- through its gate capacitance. The reset-level gain at ff_hot is therefore left open in `signoff/pending` with its best figure.
+
+## Filtered bias lines that load the output
+
+The first filters after the review used MOS pseudo-resistors (two pfet_01v8 with gate on source, back to back). Their resistance (10^12 to 10^14 ohm) is so high that junction leakage and gmin set the line voltage: the load gate sat 29 mV below its diode at tt and 85 mV at ff_hot, and the load current fell by 25 %. The filter resistor is now one long NMOS (0.42/12 um) in weak inversion whose gate is set by a replica diode 760 times wider on the same source, fed with 21 nA from the always-on reference. Its resistance is about Vt over the replica current times the width ratio (0.12 to 0.32 Gohm over the corners), so the offset is below 20 uV and the poles lie at 50 to 200 Hz.
+
+With those poles every gate line floats above about 100 Hz, and its gate-drain capacitance to the output then moves it with the output. The open-loop gain at 1 kHz fell to 52 dB at tt, against 62 dB at 100 Hz. Three changes brought it back to 60 dB: the load gate line got 10 pF (70 x 70 um MIM), the cascode gate line 4 pF, and the gate line of the load cascode is no longer filtered. That line mattered least for noise (it reaches the input through the output resistance of the load) and most for the coupling. It is now fed by 1 uA through 600 kohm of `res_high_po` from VDD, switched off in power-down, instead of a mirror of the bias, so that the bias noise no longer reaches it (that path gave 280 uV of the 390 uV output noise in the trial).
+
+## False HIT as RST falls
+
+With the larger filter capacitors the lines take about 4 us to recover after PD falls, and the charge amplifier output moves from its power-down level (1.56 V at tt) to the reset level (1.20 V) in that time. Through the twenty copy capacitors this put 180 fC into the first shaper stage, which saturated. The second shaper stage was still 38 mV above its baseline when RST fell, so HIT fired for 0.6 us (false_hits 1 at tt and ss_cold). A transmission gate now shorts SUM to the shaper1 output while PD or RST is high, so the copies dump their charge into the shaper1 amplifier output and the shaper stays at its baseline. The channel output at RST falling is within 1.5 mV of the baseline at tt.
+
+## Reset switch dummy with a large series resistor
+
+Once the series resistor of the reset switch grew, the switch's channel charge no longer split evenly: the far side sits behind the resistor, so most of the charge lands on IN. The half-size dummy then left an output step of 11 mV (0.28 fC) at tt. The dummy is now 0.75 of the switch (0.63 um), which leaves no visible step at tt.
+
+## Reset-loop phase margin with the shaper reset
+
+The shaper1 reset gate holds SUM at the shaper1 output in reset, which moves the second pole of the reset loop and cut its phase margin from 65 to 52 degrees at tt. The series resistance of the reset switch was doubled to 2.4 Mohm (2 x 1200 um of `res_high_po`), which lowers the crossover from 5.2 to 3.5 MHz and gives 66.5 degrees at tt. The reset time constant (2.4 Mohm on about 1.5 pF) is 3.6 us, inside the 5 us between PD and RST falling.
+
+## Output level of the amplifier against the corner
+
+The first level shift (an lvt follower from VBL) moved with the threshold of the follower and with the subthreshold slope of Mf, so the output at 1 pA sat at 0.60 V at ss_cold and 0.895 V at ff_hot (copy headroom 5 mV). The level shift is now a standard-VT follower (0.42/8 um, high current density) followed by an lvt diode (56/1 um, low density). The threshold difference of the two device types and the density ratio hold VLS 0.42 to 0.50 V below VBL, falling with temperature, which cancels most of the rise of the Mf gate-source offset with temperature. The output at 1 pA is now 0.65 to 0.74 V over the corners (copy headroom 165 to 248 mV).
