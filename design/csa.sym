@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -130 -10 130 -10 {}
-L 4 -130 250 130 250 {}
-L 4 -130 -10 -130 250 {}
-L 4 130 -10 130 250 {}
-T {@symname} -60 255 0 0 0.3 0.3 {}
+L 4 -130 350 130 350 {}
+L 4 -130 -10 -130 350 {}
+L 4 130 -10 130 350 {}
+T {@symname} -60 355 0 0 0.3 0.3 {}
 T {@name} 135 -25 0 0 0.2 0.2 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=VDD dir=inout}
 L 7 -150 10 -130 10 {}
@@ -49,3 +49,18 @@ T {ICAS} -125 206 0 0 0.2 0.2 {}
 B 5 -152.5 227.5 -147.5 232.5 {name=IAON dir=inout}
 L 7 -150 230 -130 230 {}
 T {IAON} -125 226 0 0 0.2 0.2 {}
+B 5 -152.5 247.5 -147.5 252.5 {name=SHO dir=inout}
+L 7 -150 250 -130 250 {}
+T {SHO} -125 246 0 0 0.2 0.2 {}
+B 5 -152.5 267.5 -147.5 272.5 {name=VG dir=inout}
+L 7 -150 270 -130 270 {}
+T {VG} -125 266 0 0 0.2 0.2 {}
+B 5 -152.5 287.5 -147.5 292.5 {name=VLG dir=inout}
+L 7 -150 290 -130 290 {}
+T {VLG} -125 286 0 0 0.2 0.2 {}
+B 5 -152.5 307.5 -147.5 312.5 {name=VCG dir=inout}
+L 7 -150 310 -130 310 {}
+T {VCG} -125 306 0 0 0.2 0.2 {}
+B 5 -152.5 327.5 -147.5 332.5 {name=VNC dir=inout}
+L 7 -150 330 -130 330 {}
+T {VNC} -125 326 0 0 0.2 0.2 {}
