@@ -1029,7 +1029,7 @@ T {Cf, one 3.4 um MIM unit (25 fF)} 1320 -375 0 0 0.2 0.2 {}
 T {reset switch, minimum lvt} 1320 -135 0 0 0.2 0.2 {}
 T {dummy in antiphase, 0.75 of the switch
 because the series resistor slows the far side} 980 -370 0 0 0.2 0.2 {}
-T {2 x 1200 um, 2.4 Mohm,
+T {2 x 1200 um, 2.6 Mohm,
 sets the reset-loop phase margin} 1600 -200 0 0 0.2 0.2 {}
 T {Cinj, same unit as Cf} 500 -480 0 0 0.2 0.2 {}
 T {input, lvt so IN sits 0.45 V below VDD,
@@ -1068,7 +1068,7 @@ same L as the load} 200 960 0 0 0.2 0.2 {}
 T {turns M4 off in power-down} 380 960 0 0 0.2 0.2 {}
 T {filter resistor in weak inversion,
 about 0.2 Gohm, pole near 100 Hz} 840 545 0 0 0.2 0.2 {}
-T {biases MLR, 760 times its W/L,
+T {biases MLR, 1100 times its W/L,
 so R is about Vt over 21 nA} 380 520 0 0 0.2 0.2 {}
 T {21 nA from VRP} 800 450 0 0 0.2 0.2 {}
 T {bypass gate (MLS, MLSP),

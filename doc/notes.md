@@ -57,7 +57,7 @@ Attempt 3 (not kept): a wider input device (300/1.0 um) to bring it into weak in
 
 ## Filtered bias lines that load the output
 
-The first filters after the review used MOS pseudo-resistors (two pfet_01v8 with gate on source, back to back). Their resistance (10^12 to 10^14 ohm) is so high that junction leakage and gmin set the line voltage: the load gate sat 29 mV below its diode at tt and 85 mV at ff_hot, and the load current fell by 25 %. The filter resistor is now one long NMOS (0.42/12 um) in weak inversion whose gate is set by a replica diode 760 times wider on the same source, fed with 21 nA from the always-on reference. Its resistance is about Vt over the replica current times the width ratio (0.12 to 0.32 Gohm over the corners), so the offset is below 20 uV and the poles lie at 50 to 200 Hz.
+The first filters after the review used MOS pseudo-resistors (two pfet_01v8 with gate on source, back to back). Their resistance (10^12 to 10^14 ohm) is so high that junction leakage and gmin set the line voltage: the load gate sat 29 mV below its diode at tt and 85 mV at ff_hot, and the load current fell by 25 %. The filter resistor is now one long NMOS (0.42/12 um) in weak inversion whose gate is set by a replica diode with 1100 times its W/L on the same source, fed with 21 nA from the always-on reference. Its resistance is about Vt over the replica current times the width ratio (0.12 to 0.32 Gohm over the corners), so the offset is below 20 uV and the poles lie at 50 to 200 Hz.
 
 With those poles every gate line floats above about 100 Hz, and its gate-drain capacitance to the output then moves it with the output. The open-loop gain at 1 kHz fell to 52 dB at tt, against 62 dB at 100 Hz. Three changes brought it back to 60 dB: the load gate line got 10 pF (70 x 70 um MIM), the cascode gate line 4 pF, and the gate line of the load cascode is no longer filtered. That line mattered least for noise (it reaches the input through the output resistance of the load) and most for the coupling. It is now fed by 1 uA through 600 kohm of `res_high_po` from VDD, switched off in power-down, instead of a mirror of the bias, so that the bias noise no longer reaches it (that path gave 280 uV of the 390 uV output noise in the trial).
 
@@ -71,7 +71,7 @@ Once the series resistor of the reset switch grew, the switch's channel charge n
 
 ## Reset-loop phase margin with the shaper reset
 
-The shaper1 reset gate holds SUM at the shaper1 output in reset, which moves the second pole of the reset loop and cut its phase margin from 65 to 52 degrees at tt. The series resistance of the reset switch was doubled to 2.4 Mohm (2 x 1200 um of `res_high_po`), which lowers the crossover from 5.2 to 3.5 MHz and gives 66.5 degrees at tt. The reset time constant (2.4 Mohm on about 1.5 pF) is 3.6 us, inside the 5 us between PD and RST falling.
+The shaper1 reset gate holds SUM at the shaper1 output in reset, which moves the second pole of the reset loop and cut its phase margin from 65 to 52 degrees at tt. The series resistance of the reset switch was doubled to 2.6 Mohm (2 x 1200 um of `res_high_po`), which lowers the crossover from 5.2 to 3.5 MHz and gives 66.5 degrees at tt. The reset time constant (2.6 Mohm on about 1.5 pF) is 4 us, inside the 5 us between PD and RST falling.
 
 ## Output level of the amplifier against the corner
 
