@@ -99,7 +99,7 @@ spiceprefix=X
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 990 0 0 {name=CLF model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 880 940 1 1 {name=MLS
 L=0.15
-W=0.42
+W=2
 body=VSS
 nf=1
 mult=1
@@ -217,7 +217,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 880 200 1 1 {name=MCSN
 L=0.15
-W=0.42
+W=2
 body=VSS
 nf=1
 mult=1
@@ -1059,8 +1059,8 @@ T {filter resistor in weak
 inversion, pole near 200 Hz} 840 -180 0 0 0.2 0.2 {}
 T {replica diode for MCR} 830 -262 0 0 0.2 0.2 {}
 T {21 nA from VRP} 800 -330 0 0 0.2 0.2 {}
-T {bypass gate (MCS, MCSN),
-closed while PD or RST is high} 1020 60 0 0 0.2 0.2 {}
+T {bypass gate (MCS, MCSN), closed while
+PD or RST is high; NMOS 2 um to pass the line at -40 C} 1020 60 0 0 0.2 0.2 {}
 T {100 nA keeps M5 biased
 in power-down} 300 205 0 0 0.2 0.2 {}
 T {load diode, 5 uA,
@@ -1071,8 +1071,8 @@ about 0.2 Gohm, pole near 100 Hz} 840 545 0 0 0.2 0.2 {}
 T {biases MLR, 1100 times its W/L,
 so R is about Vt over 21 nA} 380 520 0 0 0.2 0.2 {}
 T {21 nA from VRP} 800 450 0 0 0.2 0.2 {}
-T {bypass gate (MLS, MLSP),
-closed while PD or RST is high} 1020 800 0 0 0.2 0.2 {}
+T {bypass gate (MLS, MLSP), closed while
+PD or RST is high; NMOS 2 um to pass the line at -40 C} 1020 800 0 0 0.2 0.2 {}
 T {10 pF, large against
 the load gate-drain capacitance} 1110 1010 0 0 0.2 0.2 {}
 T {N*Cf, 20 units of Cf} 2100 -330 0 0 0.2 0.2 {}
