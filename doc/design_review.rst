@@ -77,3 +77,141 @@ The plan of the channel was reviewed before any circuit was drawn, by reading it
      - high
      - 0.6 Mohm of ``res_high_po`` in series with the switch; ``csa_pm_deg`` is the worse of RST low and RST high.
      - ``stability`` bench, ``csa_phase_margin``. Worse of the two states: 68.9 degrees at tt (RST high), 77.0 at ss_cold, 83.3 at ff_hot. A test copy with the series resistor shorted, run once at tt outside CI, gave 23.7 degrees with RST high, so the case held for the plan.
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was reviewed after it landed, by reading every netlist and bench and by simulating it at the three corners. The cases below were fixed in this order, each with its test. Figures are from ``signoff sim`` runs of the schematic netlists at the corner named, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 14
+     - The benches stepped TP by 1 fC over 25.2 fF at every corner, but the test capacitor is 29.6 fF at ss_cold and 21.2 fF at ff_hot, so "1 fC" was 1.18 fC and 0.84 fC there.
+     - high
+     - Every bench that injects charge measures one test-capacitor unit in the deck (a ramp on a spare 3.4 um MIM unit, its charge read from the source) and steps TP by Q over that value.
+     - ``noise``, ``threshold``, ``count``, ``wake`` and ``power`` print ``cinj_ff``: 25.21, 29.63 and 21.25 fF at tt, ss_cold and ff_hot.
+   * - 15
+     - ENC 116 e- at tt. The load-gate filter pole (18 kHz) lay in the shaper band, its resistor gave 85 e-, the load 52 e- and the bias through the load mirror 37 e-.
+     - high
+     - Load gate filter with a pole of 50 to 140 Hz on 10 pF, load at L = 8 um, cascode gate filter below 300 Hz, the load cascode fed by a resistor instead of a mirror of the bias. ``make noise-breakdown`` prints the shares.
+     - ``noise``: 65, 53 and 77 e- at tt, ss_cold and ff_hot (the stretch row of 100 e- is met). Breakdown at tt: load 40 e-, input device 30 e-, bias lines and their filters 29 e-, Rs 22 e-, bias block 4 e-.
+   * - 16
+     - Wake at ff_hot, 1 pA: with the output at the input level the telescopic cascode had 26 dB and 11 of 20 pulses were lost.
+     - high
+     - Wide-swing telescopic cascode (see the review of the changed amplifier below). ``csa_gain_db`` is the worst of 1 pA, 160 pA and the reset level.
+     - ``wake``: 20 of 20 pulses at 1 and 60 pA at every corner. ``stability``: the reset-level gain is 56 dB at tt, 66 dB at ss_cold and 35 dB at ff_hot, so ``csa_open_loop_gain`` stays open in ``signoff/pending`` with three recorded attempts in the design notes.
+   * - 17
+     - The PMOS bypass of the cascode filter could not pass 0.5 to 0.6 V at -40 C, so the line came back with a 25 us time constant and HIT fired as RST fell.
+     - high
+     - Every bypass is a transmission gate. A reset gate across the first shaper stage keeps the wake step on the copy capacitors out of the shaper.
+     - ``wake``: ``false_hits`` 0 and ``wake_baseline`` at most 1.1 mV at every corner and both leakages.
+   * - 18
+     - At ff_hot the output sat 5 mV below VBL at 1 pA, so the copies had 5 mV across them.
+     - medium
+     - New level shift for the replica (standard-VT follower and lvt diode), which tracks the Mf offset over temperature.
+     - ``baseline`` prints ``copy_headroom_mv``, project row ``copy_headroom`` (at least 100 mV): 216, 247 and 165 mV.
+   * - 19
+     - At ss_cold the amplifier collected only 82 to 88 % of the test charge.
+     - medium
+     - Output centred in its range, and the collected fraction is printed.
+     - ``noise`` prints ``collected_pct``: 93.6, 96.7 and 89.6 %.
+   * - 20
+     - The threshold bisection ran from 0.25 to 1 fC and clipped without warning.
+     - medium
+     - Bisection from 0.02 to 2 fC, and the run fails when its result sits within one step of a limit. The bench also finds the threshold at codes 0 and 63.
+     - ``threshold`` at tt: 0.498 fC at code 32, 0.165 fC at code 0, 0.822 fC at code 63. At ff_hot code 0 leaves HIT high at rest, so the run fails there (listed under ``dac_transfer`` in ``signoff/pending``).
+   * - 21
+     - A HIT trace cut short counted 0 with exit 0, and a halved level passed every unit test.
+     - medium
+     - The edge counter refuses a window past the last sample. The test trace has a runt pulse.
+     - ``make check``: tests of ``benches/measure.py``.
+   * - 22
+     - The start-up clock started at the end of the supply ramp, and the bias was loaded by stand-in diodes.
+     - medium
+     - The clock starts when VDD crosses 95 %, and the bias drives the real blocks through 0 V sources.
+     - ``startup``: 1.26, 1.83 and 0.86 us. The planted start-up fault gives 10.4 us and is caught.
+   * - 23
+     - Every leaf schematic was a grid of devices joined only by net labels.
+     - medium
+     - Every leaf is drawn as a circuit, with the copy units as vector instances (``XCC[1:20]``, ``XMC[1:20]``, the DAC weights and the bias mirrors).
+     - Netlists compared device by device before and after, bench figures unchanged. Pictures in ``doc/schematics/``.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 24
+     - A load gm of 0.4 of the input's needs a saturation voltage near 0.45 V, which does not fit under the output at 160 pA.
+     - high
+     - Load at W/L 25.5 (204/8 um), gm 0.85 of the input's, saturation voltage 0.20 V at tt. Its noise is held down by L = 8 um instead.
+     - ``stability``: gain at 160 pA 56.8, 60.2 and 52.8 dB at tt, ss_cold and ff_hot (open, see ``csa_open_loop_gain`` in ``signoff/pending``). ``make noise-breakdown``: load 40 e- of 65 e- at tt.
+   * - 25
+     - At ff_hot the input device and the cascode share 0.45 V at the reset level.
+     - high
+     - Wide-swing cascode: the cascode gate follows a 1/117 replica of the cascode whose source sits on 320 um of ``res_high_po`` below VDD. Cascode W/L 320.
+     - ``stability``: reset-level gain 56.1, 65.8 and 35.3 dB. Still missed at tt and ff_hot after three attempts (design notes), so the row stays open.
+   * - 26
+     - A 300 Hz pole with fast settling in reset needs 70 to 300 Mohm a line, and the bypass charge on a small line reaches the input.
+     - high
+     - Each filter resistor is a long NMOS in weak inversion biased by a replica diode (0.17 to 0.34 Gohm), with 10 pF on the load line and 4 pF on the cascode line, and a transmission-gate bypass.
+     - Poles from the operating point (filter resistance 0.17 to 0.34 Gohm): load line 48, 64 and 97 Hz, cascode line 134, 152 and 211 Hz at ss_cold, tt and ff_hot. ``wake``: ``false_hits`` 0 at every corner.
+   * - 27
+     - A kind analog configuration cannot pass a row whose bench holds an undrawn cell, LVS refuses the wire loads, and probes by schematic path break on the flat extraction.
+     - high
+     - ``signoff/core.toml`` lists ``core`` alone and its noise deck includes the other leaves itself. The wire loads carry ``lvs_ignore=open``. Every net a bench reads inside the core is a port of ``core``.
+     - ``signoff run signoff/core.toml`` (see the README for the result).
+   * - 28
+     - The comparator's hysteresis makes a bisection of operating points land on either side, and the CPU budget left out the core configuration, the faults and the flow.
+     - high
+     - For the trim bench: one rising ``.dc`` sweep of VTHR per code. The offsets bench of ``make mc`` uses the same sweep.
+     - The trim bench is not built yet (``trim`` and ``dac_transfer`` in ``signoff/pending``).
+
+Review of the changed charge amplifier
+--------------------------------------
+
+The wide-swing amplifier was reviewed after it was built, by a reviewer who had no part in it and got only the specification, the plan and the proposed netlist with its figures. The review worked the corners and the wake by hand and with short ngspice runs of the amplifier alone, with ideal stand-ins for the shaper and the bias. The table keeps its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 29
+     - Wake, every corner: in power-down the cascode diode runs at 100 nA, so its gate line starts 0.43 V above its level, and the 4 pF line behind the 320 kohm source resistor has not settled when RST falls (113 mV high at tt). It then drifts for milliseconds and pushes the output up.
+     - high
+     - Not fixed. Two attempts are recorded in the design notes: a diode in place of the source resistor tracked the threshold the wrong way over the corners and cost 6 dB at ff_hot.
+     - ``wake`` (full channel): the cascode line is 99 mV high at RST falling at tt (118 mV at ss_cold, 72 mV at ff_hot). Every wake row is still met (no false hit, 20 of 20 pulses, baseline within 1.1 mV). Listed as ``wake_margin`` in ``signoff/pending``.
+   * - 30
+     - ff_hot, 1 pA: the wake pulses arrive with the output still at the reset level, where the gain is 35 dB. The first pulse reaches 55 % of its settled height.
+     - high
+     - Not fixed (same cause as case 25). A source drop of 0.28 V instead of 0.35 V raised the reset-level gain only to 38 dB and cost 3 dB at 1 pA.
+     - ``wake`` at ff_hot, 1 pA: the first pulse peaks at 13.2 mV against 26.0 mV settled, with the threshold about 14 mV above the baseline, and all twenty pulses are counted. The margin is listed as ``wake_margin`` in ``signoff/pending``.
+   * - 31
+     - ss_cold: the bypass gate of the load line (NMOS 0.42 um) passes 0.79 V poorly at -40 C, so the line is 48 mV low when RST falls and the baseline creeps for milliseconds.
+     - medium
+     - NMOS of both bypass gates widened to 2 um.
+     - ``wake`` at ss_cold: the load line is within 3 mV of its level at RST falling, and the baseline error 20 us after PD falls is 0.03 mV (was 0.89 mV).
+   * - 32
+     - In power-down IN sits at the input device's VSG at the 0.4 uA hold current, 0.28 to 0.39 V above its active level, so every wake moves about 0.5 pC through the reset path.
+     - low
+     - Not fixed. The charge settles before RST falls at every corner.
+     - ``wake``: every wake row met. Listed as ``pd_hold`` in ``signoff/pending``.

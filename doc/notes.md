@@ -57,7 +57,7 @@ Attempt 3 (not kept): a wider input device (300/1.0 um) to bring it into weak in
 
 ## Filtered bias lines that load the output
 
-The first filters after the review used MOS pseudo-resistors (two pfet_01v8 with gate on source, back to back). Their resistance (10^12 to 10^14 ohm) is so high that junction leakage and gmin set the line voltage: the load gate sat 29 mV below its diode at tt and 85 mV at ff_hot, and the load current fell by 25 %. The filter resistor is now one long NMOS (0.42/12 um) in weak inversion whose gate is set by a replica diode with 1100 times its W/L on the same source, fed with 21 nA from the always-on reference. Its resistance is about Vt over the replica current times the width ratio (0.12 to 0.32 Gohm over the corners), so the offset is below 20 uV and the poles lie at 50 to 200 Hz.
+The first filters after the review used MOS pseudo-resistors (two pfet_01v8 with gate on source, back to back). Their resistance (10^12 to 10^14 ohm) is so high that junction leakage and gmin set the line voltage: the load gate sat 29 mV below its diode at tt and 85 mV at ff_hot, and the load current fell by 25 %. The filter resistor is now one long NMOS (0.42/12 um) in weak inversion whose gate is set by a replica diode with 1100 times its W/L on the same source, fed with 21 nA from the always-on reference. Its resistance is about Vt over the replica current times the width ratio (0.17 to 0.34 Gohm over the corners), so the offset is below 60 uV and the poles lie at 48 to 211 Hz.
 
 With those poles every gate line floats above about 100 Hz, and its gate-drain capacitance to the output then moves it with the output. The open-loop gain at 1 kHz fell to 52 dB at tt, against 62 dB at 100 Hz. Three changes brought it back to 60 dB: the load gate line got 10 pF (70 x 70 um MIM), the cascode gate line 4 pF, and the gate line of the load cascode is no longer filtered. That line mattered least for noise (it reaches the input through the output resistance of the load) and most for the coupling. It is now fed by 1 uA through 600 kohm of `res_high_po` from VDD, switched off in power-down, instead of a mirror of the bias, so that the bias noise no longer reaches it (that path gave 280 uV of the 390 uV output noise in the trial).
 
@@ -76,3 +76,12 @@ The shaper1 reset gate holds SUM at the shaper1 output in reset, which moves the
 ## Output level of the amplifier against the corner
 
 The first level shift (an lvt follower from VBL) moved with the threshold of the follower and with the subthreshold slope of Mf, so the output at 1 pA sat at 0.60 V at ss_cold and 0.895 V at ff_hot (copy headroom 5 mV). The level shift is now a standard-VT follower (0.42/8 um, high current density) followed by an lvt diode (56/1 um, low density). The threshold difference of the two device types and the density ratio hold VLS 0.42 to 0.50 V below VBL, falling with temperature, which cancels most of the rise of the Mf gate-source offset with temperature. The output at 1 pA is now 0.65 to 0.74 V over the corners (copy headroom 165 to 248 mV).
+
+## Cascode gate line after power-down
+
+In power-down the cascode bias diode runs at the 100 nA always-on current, so its source resistor drops only 35 mV and the cascode gate line sits about 0.43 V above its active level. After PD falls the 4 pF line has to come back through the diode and the 320 kohm source resistor, and it is still 99 mV high at tt when RST falls (118 mV at ss_cold, 72 mV at ff_hot). It then drifts back over milliseconds through the filter resistor and moves the output up by a few millivolts. Every wake row is still met. Two attempts were made and not kept:
+
+- A 0.28 V source drop (2 x 140 um) in place of 0.35 V, to give the cascode more room at the reset level: the reset-level gain at ff_hot rose from 35 to 38 dB, the first wake pulse at ff_hot fell from 13.2 to 12.7 mV, and the gain at 1 pA fell 3 dB at tt.
+- A diode-connected pfet_01v8_lvt in place of the source resistor, whose drop changes only logarithmically with the current: its drop follows the threshold of the lvt device, which is the wrong shape over the corners. At 32 um it left 0.67 V across the input device at ss_cold and too little at ff_hot, where the gain at 1 pA fell to 52 dB.
+
+The open case is listed as `wake_margin` in `signoff/pending`.
