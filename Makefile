@@ -78,7 +78,22 @@ noise-breakdown: netlist
 	    $(PYTHON) benches/noise_shares.py $(NOISE_RUNS)/$$corner/noise_devices.txt $(NOISE_GROUPS) || exit 1; \
 	done
 
-mc trim datasheet:
+# Whole channel at tt with the mismatch of one seed, and the offset of each
+# block at the comparator input. signoff draws the seeds 1 to N only and
+# takes no fewer than two samples, so SEED=k runs seeds 1 to k (1 and 2 for
+# SEED=1) and reports seed k.
+SEED ?= 1
+MC_SAMPLES = $(if $(filter 1,$(SEED)),2,$(SEED))
+MC_NOMINAL := build/signoff/mitpix.mc.nominal
+MC_RUNS := build/signoff/mitpix.mc
+mc: netlist
+	@status=0; \
+	signoff sim -j 2 $(CONFIG) offsets --corner tt --out $(MC_NOMINAL) || status=1; \
+	signoff sim -j 2 $(CONFIG) offsets threshold count --corner tt --samples $(MC_SAMPLES) --out $(MC_RUNS) || status=1; \
+	$(PYTHON) tools/mismatch.py $(MC_NOMINAL) $(MC_RUNS) --seed $(SEED) || status=1; \
+	exit $$status
+
+trim datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
