@@ -5,7 +5,7 @@ PYTHON ?= python3
 BENCHES := noise threshold count baseline wake power stability startup poweron
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlist typical corners check signoff results noise-breakdown mc layout trim datasheet clean
+.PHONY: all netlist typical corners check signoff results noise-breakdown mc crossings layout trim datasheet clean
 
 all: typical
 
@@ -92,6 +92,12 @@ mc: netlist
 	signoff sim -j 2 $(CONFIG) offsets threshold count --corner tt --samples $(MC_SAMPLES) --out $(MC_RUNS) || status=1; \
 	$(PYTHON) tools/mismatch.py $(MC_NOMINAL) $(MC_RUNS) --seed $(SEED) || status=1; \
 	exit $$status
+
+# Shortest bench of each block at the crossing corners, outside CI. The
+# configuration lies outside signoff/, so that make signoff leaves it out.
+CROSSINGS := ff_low_hot_rc_low,ff_low_hot_rc_high,ss_low_cold_rc_low
+crossings: netlist
+	signoff sim -j 2 benches/crossings.toml noise stability startup baseline threshold --corner $(CROSSINGS)
 
 trim datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
