@@ -82,9 +82,17 @@ Other targets:
 | `make signoff` | `signoff run` on each configuration in `signoff/` |
 | `make results` | writes `doc/results.md` from the last sign-off run |
 | `make layout` | draws the core in Magic into `build/layout/` and checks it with Magic's DRC |
+| `make mc SEED=1` | runs the threshold and count benches of the whole channel at tt with the mismatch of one seed, and prints the offset of shaper1, shaper2 and the comparator at the comparator input (see `doc/mismatch.md`) |
+| `make crossings` | runs the shortest bench of each block at the crossing corners, outside CI (see `doc/crossings.md`) |
 | `make noise-breakdown` | runs the noise bench on the schematics at tt, ss_cold and ff_hot and prints the ENC of each device group (input device, amplifier load, filtered bias lines, bias, Rs, leakage and the rest) |
 
-`make mc`, `make trim` and `make datasheet` are not built yet and stop with an error.
+`make trim` and `make datasheet` are not built yet and stop with an error.
+
+## Mismatch
+
+`signoff` draws the mismatch samples of a run from the fixed seeds 1 to N and runs no fewer than two, so it cannot run one chosen seed alone. `make mc SEED=k` therefore runs seeds 1 to k (1 and 2 for `SEED=1`) and reports seed k. It first runs the offsets bench without mismatch, whose levels it subtracts. Each block's offset is its DC level at 1 pA less the same level without mismatch: shaper1 against VBL, shaper2 against shaper1, and the comparator trip point against shaper2. A positive sum means that the channel fires at a higher VTHR than the nominal one, so its threshold at the held VTHR is lower. The figures of seed 1 and a spread over ten seeds are in `doc/mismatch.md`.
+
+The rows `hits_1fc_mismatch` and `hits_quarter_fc_mismatch` run the count bench at tt in 12 mismatch samples, and every sample must give exactly 20 and exactly 0 hits. One count run takes about 2.2 minutes of one core (58 CPU-minutes for the 26 runs of the 12 samples and the two runs without mismatch), so the 24 runs with mismatch add about 54 core-minutes, or about 7 minutes of wall time on 8 cores. With the 10 to 12 minutes of the rest of CI this comes to about 19 minutes, which leaves room below the 30 minutes for the trim bench.
 
 ## Drawn core
 

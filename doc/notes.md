@@ -36,7 +36,7 @@ The first comparator leaked about 1 uA in power-down at ff, 70 C, because a `pfe
 
 ## Comparator offset above its budget
 
-The comparator input pair and loads are 20 um2 each, but 12 mismatch samples at tt gave 1.26 mV rms against the budget of 1 mV (spread -1.75 to +1.86 mV, well inside the trim range). This was run outside CI on the comparator alone. The full mismatch run (`make mc`) is not built yet.
+The comparator input pair and loads are 20 um2 each, but 12 mismatch samples at tt gave 1.26 mV rms against the budget of 1 mV (spread -1.75 to +1.86 mV, well inside the trim range). This was run outside CI on the comparator alone. The mismatch run of the whole channel (`make mc`) is recorded in `doc/mismatch.md`.
 
 ## Loop-gain method
 
@@ -50,3 +50,7 @@ The wake rows pass at tt and miss at both extremes (`signoff run`, schematic). T
 - At ss_cold (1.7 V, -40 C) the cascode bias puts the input device drain at 1.55 V, 0.15 V below the supply, so the input device is in triode after the wake. The loop then recovers slowly, the shaper baseline is 16 mV off 20 us after PD falls and one HIT fires.
 
 Attempt 1 (recorded here, not kept): the cascode bias diode was given the current density of the cascode and its source was lowered by a 115 kohm resistor carrying 2.2 uA, to hold the input device at 0.25 V at every corner. The reset-state gain rose to 55 dB at ss_cold but stayed at 29 dB at ff_hot (the cascode saturation voltage of 0.32 V is the limit), and the normal gain at tt fell to 57.8 dB against the 60 dB row. The change was reverted. The telescopic cascode cannot hold both devices in saturation with the output at the input level at ff_hot, so the next attempt has to change the reset level of the output or the amplifier topology.
+
+## DC sweeps of the channel lose the comparator state
+
+A `.dc` sweep of VTHR on the whole channel at 1 pA needs ngspice's gmin stepping at every point, because Newton's method does not converge from the previous point (not with itl2 = 1000 either, nor with KLU, other pivot settings or looser tolerances). The fallback starts each point from the junction initial values, so the comparator forgets its state. A sweep down and a sweep up in 0.5 mV steps both tripped between 2.0 and 2.5 mV above the shaper2 output, with no hysteresis, and each point took about 0.7 s. The trouble is numerical and sits in the Rs segments of shaper1: with ten ideal resistors in their place (bias and shaper1 alone), or with the same kit resistors placed one subcircuit level deeper (whole channel), Newton converges at every point. The offsets bench therefore takes the trip point from a slow falling ramp of VTHR in a transient (0.05 mV/us, 13 s a run), which keeps the state. Halving the rate moved the trip by 0.014 mV. Any bench that sweeps the comparator against TRIM must do the same or show that its sweep keeps the state.
