@@ -53,4 +53,4 @@ Attempt 1 (recorded here, not kept): the cascode bias diode was given the curren
 
 ## DC sweeps of the channel lose the comparator state
 
-A `.dc` sweep of VTHR on the whole channel at 1 pA needs ngspice's gmin stepping at every point, because Newton's method does not converge from the previous point (not with itl2 = 1000 either, nor with KLU, other pivot settings or looser tolerances). The fallback starts each point from the junction initial values, so the comparator forgets its state. A sweep down and a sweep up in 0.5 mV steps both tripped between 2.0 and 2.5 mV above the shaper2 output, with no hysteresis, and each point took about 0.7 s. The trouble is numerical and sits in the Rs segments of shaper1: with ten ideal resistors in their place (bias and shaper1 alone), or with the same kit resistors placed one subcircuit level deeper (whole channel), Newton converges at every point. The offsets bench therefore takes the trip point from a slow falling ramp of VTHR in a transient (0.05 mV/us, 13 s a run), which keeps the state. Halving the rate moved the trip by 0.014 mV. Any bench that sweeps the comparator against TRIM must do the same or show that its sweep keeps the state.
+A `.dc` sweep of VTHR on the whole channel at 1 pA needs ngspice's gmin stepping at every point, because Newton's method does not converge from the previous point (not with itl2 = 1000 either, nor with KLU, other pivot settings or looser tolerances). The fallback starts each point from the junction initial values, so the comparator forgets its state. A sweep down and a sweep up in 0.5 mV steps both tripped between 2.0 and 2.5 mV above the shaper2 output, with no hysteresis, and each point took about 0.7 s. The trouble is numerical and sits in the Rs segments of shaper1: with ten ideal resistors in their place (bias and shaper1 alone), or with the same kit resistors placed one subcircuit level deeper (whole channel), Newton converges at every point. The offsets bench therefore takes the trip point from a slow falling ramp of VTHR in a transient (0.05 mV/us, 13 s a run), which keeps the state. A ramp down and back up in one transient (tt, no mismatch) tripped 0.03 mV above the shaper2 output and released 2.48 mV above it, so the `.dc` sweeps had landed near the release point in both directions, about 2.4 mV away from the trip that a pulse sees. Halving the rate moved the trip by 0.014 mV. Any bench that sweeps the comparator against TRIM must do the same or show that its sweep keeps the state.
