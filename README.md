@@ -125,9 +125,9 @@ The rest of the charge amplifier is not drawn yet: the cascode, the load, the fi
 | Path | Contents |
 |---|---|
 | `design/` | xschem leaf cells (`csa`, `shaper1`, `shaper2`, `comparator`, `trim_dac`, `bias`) and the SPICE levels above them (`core.spice`, `channel.spice`) |
-| `benches/` | ngspice decks, their shared environment `common.inc`, the waveform measurements `measure.py` and the noise grouping `noise_shares.py` |
+| `benches/` | ngspice decks, their shared environment `common.inc`, the waveform measurements `measure.py`, the noise grouping `noise_shares.py` and the crossing-corner configuration `crossings.toml` |
 | `signoff/` | the locked limits, the project configuration and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `layout/` | the Magic Tcl script of the drawn core |
-| `tools/` | the netlister, the results table and the layout picture |
-| `doc/` | design notes, the design review table, the results by corner and the layout picture |
+| `tools/` | the netlister, the results table, the layout picture and the mismatch report `mismatch.py` |
+| `doc/` | design notes, the design review table, the results by corner, the mismatch and crossing-corner runs and the layout picture |
