@@ -31,7 +31,21 @@ cp <redesigned csa netlist> build/netlist/csa.spice
 make -o netlist mc SEED=1
 ```
 
-It took 8 minutes 14 s with two simulations in parallel.
+It took 8 minutes 14 s with two simulations in parallel and ended with this report:
+
+```
+mismatch: levels without mismatch, shaper1_level_mv 0.0870, shaper2_step_mv 0.0976, comparator_trip_mv 0.0295, trip_level_mv 0.2141
+mismatch: seed 1 at tt
+threshold_fc = 0.3545
+threshold_code0_fc = 0.04514
+threshold_code63_fc = 0.6523
+hits_1fc = 20
+hits_quarter_fc = 0
+offset_shaper1_mv = 0.1417
+offset_shaper2_mv = 1.937
+offset_comparator_mv = 1.265
+offset_total_mv = 3.344
+```
 
 | Figure | Seed 1 | Without mismatch |
 |---|---|---|
