@@ -13,7 +13,7 @@ The offsets bench (`benches/offsets.sp`) holds the channel at 1 pA with the trim
 | `offset_comparator_mv` | VTHR at which HIT rises, minus shaper2 output | 0.030 mV |
 | `offset_total_mv` | sum of the three, the shift of the trip level against VBL | 0.214 mV |
 
-The comparator trip point is found from the state with HIT low. VTHR starts 20 mV above the shaper2 output and falls at 0.05 mV/us in a transient, so the comparator input rises against VTHR as it does under a pulse, and the trip is the VTHR at the first HIT rise. A `.dc` sweep cannot be used, because every point of it restarts from a fresh operating point and the comparator forgets its state (see the design notes). The comparator delay on the ramp adds about 0.015 mV to every trip level, which cancels in the offsets.
+The comparator trip point is found from the state with HIT low. VTHR starts 20 mV above the shaper2 output and falls at 0.05 mV/us in a transient, so the comparator input rises against VTHR as it does under a pulse, and the trip is the VTHR at the first HIT rise. A `.dc` sweep cannot be used, because every point of it restarts from a fresh operating point and the comparator forgets its state (see the design notes). The comparator delay on the ramp adds about 0.015 mV to every trip level, which nearly cancels in the offsets.
 
 A positive offset means that the channel fires at a higher VTHR than the channel without mismatch, so at the held VTHR its threshold is lower. Every figure is from the schematic netlists.
 
