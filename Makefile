@@ -5,7 +5,7 @@ PYTHON ?= python3
 BENCHES := noise threshold count baseline wake power stability startup poweron
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlist typical corners check signoff results noise-breakdown mc layout trim datasheet clean
+.PHONY: all netlist typical corners check signoff results noise-breakdown mc crossings layout trim datasheet clean
 
 all: typical
 
@@ -78,7 +78,28 @@ noise-breakdown: netlist
 	    $(PYTHON) benches/noise_shares.py $(NOISE_RUNS)/$$corner/noise_devices.txt $(NOISE_GROUPS) || exit 1; \
 	done
 
-mc trim datasheet:
+# Whole channel at tt with the mismatch of one seed, and the offset of each
+# block at the comparator input. signoff draws the seeds 1 to N only and
+# takes no fewer than two samples, so SEED=k runs seeds 1 to k (1 and 2 for
+# SEED=1) and reports seed k.
+SEED ?= 1
+MC_SAMPLES = $(if $(filter 1,$(SEED)),2,$(SEED))
+MC_NOMINAL := build/signoff/mitpix.mc.nominal
+MC_RUNS := build/signoff/mitpix.mc
+mc: netlist
+	@status=0; \
+	signoff sim -j 2 $(CONFIG) offsets --corner tt --out $(MC_NOMINAL) || status=1; \
+	signoff sim -j 2 $(CONFIG) offsets threshold count --corner tt --samples $(MC_SAMPLES) --out $(MC_RUNS) || status=1; \
+	$(PYTHON) tools/mismatch.py $(MC_NOMINAL) $(MC_RUNS) --seed $(SEED) || status=1; \
+	exit $$status
+
+# Shortest bench of each block at the crossing corners, outside CI. The
+# configuration lies outside signoff/, so that make signoff leaves it out.
+CROSSINGS := ff_low_hot_rc_low,ff_low_hot_rc_high,ss_low_cold_rc_low
+crossings: netlist
+	signoff sim -j 2 benches/crossings.toml noise stability startup baseline threshold --corner $(CROSSINGS)
+
+trim datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -36,7 +36,7 @@ The first comparator leaked about 1 uA in power-down at ff, 70 C, because a `pfe
 
 ## Comparator offset above its budget
 
-The comparator input pair and loads are 20 um2 each, but 12 mismatch samples at tt gave 1.26 mV rms against the budget of 1 mV (spread -1.75 to +1.86 mV, well inside the trim range). This was run outside CI on the comparator alone. The full mismatch run (`make mc`) is not built yet.
+The comparator input pair and loads are 20 um2 each, but 12 mismatch samples at tt gave 1.26 mV rms against the budget of 1 mV (spread -1.75 to +1.86 mV, well inside the trim range). This was run outside CI on the comparator alone. The mismatch run of the whole channel (`make mc`) is recorded in `doc/mismatch.md`.
 
 ## Loop-gain method
 
@@ -85,3 +85,7 @@ In power-down the cascode bias diode runs at the 100 nA always-on current, so it
 - A diode-connected pfet_01v8_lvt in place of the source resistor, whose drop changes only logarithmically with the current: its drop follows the threshold of the lvt device, which is the wrong shape over the corners. At 32 um it left 0.67 V across the input device at ss_cold and too little at ff_hot, where the gain at 1 pA fell to 52 dB.
 
 The open case is listed as `wake_margin` in `signoff/pending`.
+
+## DC sweeps of the channel lose the comparator state
+
+A `.dc` sweep of VTHR on the whole channel at 1 pA needs ngspice's gmin stepping at every point, because Newton's method does not converge from the previous point (not with itl2 = 1000 either, nor with KLU, other pivot settings or looser tolerances). The fallback starts each point from the junction initial values, so the comparator forgets its state. A sweep down and a sweep up in 0.5 mV steps both tripped between 2.0 and 2.5 mV above the shaper2 output, with no hysteresis, and each point took about 0.7 s. The trouble is numerical and sits in the Rs segments of shaper1: with ten ideal resistors in their place (bias and shaper1 alone), or with the same kit resistors placed one subcircuit level deeper (whole channel), Newton converges at every point. The offsets bench therefore takes the trip point from a slow falling ramp of VTHR in a transient (0.05 mV/us, 13 s a run), which keeps the state. A ramp down and back up in one transient (tt, no mismatch) tripped 0.03 mV above the shaper2 output and released 2.48 mV above it, so the `.dc` sweeps had landed near the release point in both directions, about 2.4 mV away from the trip that a pulse sees. Halving the rate moved the trip by 0.014 mV. Any bench that sweeps the comparator against TRIM must do the same or show that its sweep keeps the state.
