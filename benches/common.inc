@@ -1,9 +1,8 @@
 * Mitpix bench environment
 
-* channel and the counter cells
+* channel
 .include $ROOT/design/core.spice
 .include $ROOT/design/channel.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * global threshold, set once at tt for 0.5 fC and held everywhere
 .param vthr_level=0.9148
@@ -56,7 +55,5 @@ RRST rst_src rst {rpin}
 Vcal cal_src 0 pwl(0 0 10n 0 110n 1)
 xcal cal_src 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
 
-* the channel, its HIT into a counter flip-flop
+* the channel
 xdut in tp hit vthr vbl trim5 trim4 trim3 trim2 trim1 trim0 pd rst vdd 0 channel
-xcount hit count_d 0 0 vdd vdd count_q sky130_fd_sc_hd__dfxtp_1
-xcountinv count_q 0 0 vdd vdd count_d sky130_fd_sc_hd__inv_1

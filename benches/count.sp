@@ -5,6 +5,7 @@
 .param noise_sigma=0
 .param noise_step=10n
 .include $ROOT/benches/common.inc
+.include $ROOT/benches/counter.inc
 
 * staircase of twenty rising steps, so the pulses carry a net current
 VTP tp_src 0 dc 0.1 ac 1 pwl(0 0.1 10u {0.1+0*qin*1e-15/cinj}

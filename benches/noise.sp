@@ -3,6 +3,13 @@
 .param ileak=5p
 .include $ROOT/benches/common.inc
 
+* The blocks around the core, for a configuration that lists the core alone.
+* Where these blocks are listed, their listed netlists take the place of these.
+.include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/shaper2.spice
+.include $ROOT/build/netlist/comparator.spice
+.include $ROOT/build/netlist/trim_dac.spice
+
 * one 1 fC test pulse at 2 us
 VTP tp_src 0 dc 0.1 ac 1 pwl(0 0.1 2u 0.1 {2u+tedge} {0.1+1e-15/cinj})
 VPD pd_src 0 0

@@ -3,6 +3,7 @@
 .param ileak=60p
 .param asleep=0
 .include $ROOT/benches/common.inc
+.include $ROOT/benches/counter.inc
 
 * 1 fC pulses at 100 kHz
 VTP tp_src 0 pwl(0 0.1 10u {0.1+0*1e-15/cinj}

@@ -18,8 +18,6 @@ xloop in_loop tp hit_loop vthr vbl trim5 trim4 trim3 trim2 trim1 trim0 pd rst vd
 Cpix_loop in_loop 0 700f
 Cpad_loop in_loop 0 200f
 Ileak_loop 0 in_loop dc {ileak} ac {drive}
-xcount_loop hit_loop count_loop_d 0 0 vdd vdd count_loop_q sky130_fd_sc_hd__dfxtp_1
-xcountinv_loop count_loop_q 0 0 vdd vdd count_loop_d sky130_fd_sc_hd__inv_1
 
 VTP tp_src 0 0.1
 VPD pd_src 0 0

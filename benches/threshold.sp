@@ -3,6 +3,7 @@
 .param ileak=60p
 .param qin=0.5
 .include $ROOT/benches/common.inc
+.include $ROOT/benches/counter.inc
 
 * one test pulse at 2 us, channel active from the start
 VTP tp_src 0 pwl(0 0.1 2u 0.1 {2u+tedge} {0.1+qin*1e-15/cinj})

@@ -3,6 +3,7 @@
 .param ileak=60p
 .param asleep=1
 .include $ROOT/benches/common.inc
+.include $ROOT/benches/counter.inc
 
 * PD high for 100 us, RST falls 5 us after PD
 VPD pd_src 0 pwl(0 {vdd*asleep} 100u {vdd*asleep} {100u+tedge} 0)

@@ -22,3 +22,20 @@ for sch in "$root"/design/*.sch; do
         echo "netlist: $cell.spice has no complete subcircuit"; exit 1
     fi
 done
+
+# Write the load-free core for LVS and extraction. LVS refuses ideal
+# capacitors, so the estimated wire loads (every Cw_ instance) are left out.
+core="$out/core.spice"
+echo "netlist: core (load-free)"
+{
+    cat "$root/design/core.spice"
+    for cell in csa shaper1; do
+        echo
+        grep -v -i '^Cw_' "$out/$cell.spice"
+    done
+} > "$core"
+
+# Refuse any ideal capacitor that is left
+if grep -n -i '^C' "$core"; then
+    echo "netlist: core.spice still holds an ideal capacitor"; exit 1
+fi
