@@ -361,7 +361,7 @@ pin VDD m2 [expr {$shaper_width - 2.0}] 35.6 $shaper_width 36.8
 pin SUM m3 [expr {$sum_column - 0.2}] [expr {$shaper_height - 0.6}] [expr {$sum_column + 0.2}] $shaper_height
 pin VBL m2 [expr {$shaper_width - 0.6}] [expr {$vbl_strap - 0.19}] $shaper_width [expr {$vbl_strap + 0.19}]
 pin ISH1 m2 [expr {$shaper_width - 0.6}] [expr {$rail(ISH1) - 0.2}] $shaper_width [expr {$rail(ISH1) + 0.2}]
-pin OUT m3 [expr {$shaper_width - 0.6}] [expr {[rs_strip 1] - 0.2}] $shaper_width [expr {[rs_strip 1] + 0.2}]
+pin SH1 m3 [expr {$shaper_width - 0.6}] [expr {[rs_strip 1] - 0.2}] $shaper_width [expr {[rs_strip 1] + 0.2}]
 save shaper1
 puts "layout: shaper1 placed and wired"
 
@@ -637,7 +637,307 @@ pin VDD m2 [expr {-$ring_x}] [expr {$strap_y - 0.3}] [expr {-$ring_x + 0.6}] [ex
 save input_device
 puts "layout: input_device placed and wired (W = $input_width, L = $input_length, nf = $input_fingers)"
 
-# Core: shaper1 and the parts of the charge amplifier drawn so far
+# Rest of the charge amplifier
+
+# Rectangles of one layer in a saved cell, in um
+proc cell_rects {cell layer} {
+    set file [open $cell.mag]
+    set text [read $file]
+    close $file
+    set rects {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[string match "<< * >>" $line]} {
+            set inside [expr {[lindex $line 1] eq $layer}]
+        } elseif {$inside && [lindex $line 0] eq "rect"} {
+            lappend rects [lmap value [lrange $line 1 4] {expr {$value * 0.005}}]
+        }
+    }
+    return $rects
+}
+
+# Bounds of a list of rectangles: left, bottom, right, top
+proc bounds {rects} {
+    set left 1e9
+    set bottom 1e9
+    set right -1e9
+    set top -1e9
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set left [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right [expr {max($right, $x2)}]
+        set top [expr {max($top, $y2)}]
+    }
+    return [list $left $bottom $right $top]
+}
+
+# Via1 landings that fit a contact stripe (narrow across) and a gate
+# contact (raised, so that metal1 keeps its distance to the stripes)
+proc via1_stripe {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square via1 $x $y 0.26
+}
+
+proc via1_gate {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    square via1 $x $y 0.26
+}
+
+# Draw a transistor with its gate contacts on top and the left side of its
+# guard ring on metal1, and keep where its contacts are
+proc mos {cell type w l {nf 1}} {
+    global part
+    device $cell $type w $w l $l nf $nf topc 1 botc 0 viagl 100
+    set pmos [string match *pfet* $type]
+    set contacts {}
+    foreach rect [cell_rects $cell [expr {$pmos ? "pdiffc" : "ndiffc"}]] {
+        lassign $rect x1 y1 x2 y2
+        lappend contacts [expr {($x1 + $x2) / 2.0}]
+        set middle [expr {($y1 + $y2) / 2.0}]
+    }
+    set gates {}
+    foreach rect [cell_rects $cell polycont] {
+        lassign $rect x1 y1 x2 y2
+        lappend gates [expr {($x1 + $x2) / 2.0}]
+        set gate_y [expr {($y1 + $y2) / 2.0}]
+    }
+    lassign [bounds [cell_rects $cell [expr {$pmos ? "nsubdiffcont" : "psubdiffcont"}]]] left bottom right top
+    set part($cell) [dict create kind mos w $w nf $nf middle $middle gate_y $gate_y \
+        contacts [lsort -real $contacts] gates [lsort -real $gates] \
+        left $left bottom $bottom right $right top $top bulk [expr {$pmos ? "VDD" : "VSS"}]]
+}
+
+# Draw a poly resistor as series strips, to be placed turned by 90 degrees
+# so that the strips run along x. The guard ring's right side is on metal1.
+proc res {cell length strips} {
+    global part
+    device $cell sky130_fd_pr__res_high_po_0p35 l $length nx $strips viagt 100
+    set ends {}
+    set rows {}
+    foreach rect [cell_rects $cell xpolycontact] {
+        lassign $rect x1 y1 x2 y2
+        if {$y1 > 0} {
+            lappend rows [expr {-($x1 + $x2) / 2.0}]
+            set ends [list [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]]
+        }
+    }
+    set ring [cell_rects $cell psubdiffcont]
+    lassign [bounds $ring] left bottom right top
+    set side {}
+    foreach rect $ring {
+        lassign $rect x1 y1 x2 y2
+        if {$y1 > 0 && $x2 - $x1 > 0.5} {
+            set side [expr {($y1 + $y2) / 2.0}]
+        }
+    }
+    set part($cell) [dict create kind res strips [lsort -real $rows] ends $ends side $side \
+        left $bottom bottom [expr {-$right}] right $top top [expr {-$left}] bulk VSS]
+}
+
+# Place a part by the lower left corner of its guard ring, wire its
+# contacts up to metal2, and return its pins as net, x, y
+proc place_part {cell instance x y nets} {
+    global part
+    set data $part($cell)
+    set ox [grid [expr {$x - [dict get $data left]}]]
+    set oy [grid [expr {$y - [dict get $data bottom]}]]
+    if {[dict get $data kind] eq "res"} {
+        place $cell $instance $ox $oy 90
+        return [res_pins $data $ox $oy $nets]
+    }
+    place $cell $instance $ox $oy
+    return [mos_pins $data $ox $oy $nets]
+}
+
+# Transistor pins. One finger: each contact goes out sideways on metal2.
+# More fingers: the even contacts are strapped above the middle and leave
+# on the left, the odd ones below it and leave on the right.
+proc mos_pins {data ox oy nets} {
+    lassign $nets first_net second_net gate_net
+    set middle [expr {$oy + [dict get $data middle]}]
+    set left [expr {$ox + [dict get $data left] - 0.5}]
+    set right [expr {$ox + [dict get $data right] + 0.5}]
+    set contacts [lmap contact [dict get $data contacts] {expr {$ox + $contact}}]
+    if {[dict get $data nf] == 1} {
+        lassign $contacts first second
+        set first_y $middle
+        set second_y $middle
+        via1_stripe $first $middle
+        via1_stripe $second $middle
+        hwire m2 $middle [expr {$left - 0.13}] $first 0.26
+        hwire m2 $middle $second [expr {$right + 0.13}] 0.26
+    } else {
+        set quarter [expr {[dict get $data w] / 4.0}]
+        set first_y [expr {$middle + $quarter}]
+        set second_y [expr {$middle - $quarter}]
+        set index 0
+        foreach contact $contacts {
+            if {$index % 2} {
+                via1_stripe $contact $second_y
+                lappend odd $contact
+            } else {
+                via1_stripe $contact $first_y
+                lappend even $contact
+            }
+            incr index
+        }
+        hwire m2 $first_y [expr {$left - 0.13}] [lindex $even end] 0.26
+        hwire m2 $second_y [lindex $odd 0] [expr {$right + 0.13}] 0.26
+    }
+
+    # Strap the gate contacts and land on the middle one
+    set gates [lmap gate [dict get $data gates] {expr {$ox + $gate}}]
+    set gate_y [expr {$oy + [dict get $data gate_y]}]
+    hwire m1 $gate_y [expr {[lindex $gates 0] - 0.1}] [expr {[lindex $gates end] + 0.1}] 0.23
+    set gate_x [lindex $gates [expr {[llength $gates] / 2}]]
+    via1_gate $gate_x [expr {$gate_y + 0.06}]
+
+    # Land on the guard ring's left side above the left contact's wire
+    set ring_x [expr {$ox + [dict get $data left] + 0.085}]
+    set ring_y [expr {$first_y + 0.45}]
+    via1_stripe $ring_x $ring_y
+    return [list [list $first_net $left $first_y] [list $second_net $right $second_y] \
+        [list $gate_net $gate_x [expr {$gate_y + 0.06}]] [list [dict get $data bulk] $ring_x $ring_y]]
+}
+
+# Resistor pins: the strips are joined into one serpentine, whose two free
+# ends, on the right, and the guard ring give the pins
+proc res_pins {data ox oy nets} {
+    lassign $nets first_net second_net
+    set strips [lmap strip [dict get $data strips] {expr {$oy + $strip}}]
+    lassign [dict get $data ends] inner outer
+    set inner [expr {$ox + $inner}]
+    set outer [expr {$ox + $outer}]
+    set far_inner [expr {2 * $ox - $outer}]
+    set far_outer [expr {2 * $ox - $inner}]
+    for {set index 0} {$index + 1 < [llength $strips]} {incr index} {
+        set lower [expr {[lindex $strips $index] - 0.125}]
+        set upper [expr {[lindex $strips [expr {$index + 1}]] + 0.125}]
+        if {$index % 2} {
+            rect m1 [expr {$inner + 0.2}] $lower [expr {$outer - 0.2}] $upper
+        } else {
+            rect m1 [expr {$far_inner + 0.2}] $lower [expr {$far_outer - 0.2}] $upper
+        }
+    }
+    set first_x [expr {$outer - 0.35}]
+    set second_x [expr {$inner + 0.35}]
+    via1 $first_x [lindex $strips 0]
+    via1 $second_x [lindex $strips end]
+    set ring_x [expr {$ox + [dict get $data side]}]
+    set ring_y [expr {([lindex $strips 0] + [lindex $strips end]) / 2.0}]
+    via1 $ring_x $ring_y
+    return [list [list $first_net $first_x [lindex $strips 0]] \
+        [list $second_net $second_x [lindex $strips end]] [list VSS $ring_x $ring_y]]
+}
+
+# Place a row of parts left to right from x, lower edges at y, and return
+# the pins and the row's top
+proc place_row {x y gap parts} {
+    global part
+    set pins {}
+    set top $y
+    foreach {cell instance nets} $parts {
+        set data $part($cell)
+        set left [expr {$x + 0.8}]
+        lappend pins {*}[place_part $cell $instance $left $y $nets]
+        set width [expr {[dict get $data right] - [dict get $data left]}]
+        set height [expr {[dict get $data top] - [dict get $data bottom]}]
+        set x [expr {$left + $width + 0.8 + $gap}]
+        set top [expr {max($top, $y + $height)}]
+    }
+    puts "layout: row at y = $y ends at x = [format %.2f [expr {$x - $gap}]], top [format %.2f $top]"
+    return [list $pins $top]
+}
+
+# Channel above a row: one metal3 track for each net, in the order given,
+# each pin brought up to its track on metal2. A track reaches its net's
+# spine and any extra ends of the net.
+proc channel {name base pins order} {
+    global spine track extra_end spine_y
+    set pitch 0.8
+    set index 0
+    foreach net $order {
+        set track($name,$net) [expr {$base + $index * $pitch}]
+        set span($net) {}
+        if {[info exists spine($net)]} {
+            lappend span($net) $spine($net)
+        }
+        if {[info exists extra_end($name,$net)]} {
+            lappend span($net) {*}$extra_end($name,$net)
+        }
+        incr index
+    }
+    foreach pin $pins {
+        lassign $pin net x y
+        if {![info exists track($name,$net)]} {
+            error "channel $name has no track for $net"
+        }
+        set y_track $track($name,$net)
+        path m2 0.26 $x $y $x $y_track
+        via2 $x $y_track
+        lappend span($net) $x
+    }
+    foreach net $order {
+        set y_track $track($name,$net)
+        set left [tcl::mathfunc::min {*}$span($net)]
+        set right [tcl::mathfunc::max {*}$span($net)]
+        hwire m3 $y_track [expr {$left - 0.25}] [expr {$right + 0.25}] 0.4
+        if {[info exists spine($net)]} {
+            via3 $spine($net) $y_track
+            lappend spine_y($net) $y_track
+        }
+    }
+    return [expr {$base + ([llength $order] - 1) * $pitch}]
+}
+
+# Draw the amplifier devices. The wide ones keep the finger width of the
+# schematic, and XM3 is split into two parallel devices of 26 and 25
+# fingers so that each fits across the core.
+set nfet sky130_fd_pr__nfet_01v8
+set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
+set pfet sky130_fd_pr__pfet_01v8_lvt
+mos csa_m2 $pfet 5 1.5 96
+mos csa_m3a $nfet 4 8 26
+mos csa_m3b $nfet 4 8 25
+mos csa_m3c $nfet 5 2 24
+mos csa_mlm $nfet_lvt 7 1 8
+mos csa_mhd $nfet 2 4 4
+mos csa_mrp $pfet 4.2 4 2
+mos csa_m4 $nfet 6 8
+mos csa_m5 $pfet 4.1 1.5
+mos csa_switch_n $nfet 0.42 0.15
+mos csa_switch_p $pfet 0.42 0.35
+mos csa_logic_p $pfet 0.84 0.35
+mos csa_dummy_p $pfet 0.63 0.35
+mos csa_leak_n $nfet 0.42 12
+mos csa_leak_diode $nfet 20 0.5
+mos csa_leak_source $pfet 8.4 4
+mos csa_sink_n $nfet 2 4
+mos csa_long_n $nfet 0.42 8
+mos csa_shift_p $pfet 2.1 4
+mos csa_mirror_n $nfet 0.42 4
+mos csa_mirror_p $pfet 0.42 4
+mos csa_nb_p $pfet 2 0.5
+
+# Resistors as series strips: the reset resistor (2 x 1200 um), the
+# cascode filter (2 x 160 um) and the load cascode filter (2 x 300 um)
+res csa_rsw 200 12
+res csa_rcs 80 4
+res csa_rnb 150 4
+
+# Filter and hold capacitors
+device csa_clf sky130_fd_pr__cap_mim_m3_1 w 70 l 70
+device csa_ccf sky130_fd_pr__cap_mim_m3_1 w 45 l 45
+device csa_c10 sky130_fd_pr__cap_mim_m3_1 w 10 l 10
+foreach cap {csa_clf csa_ccf csa_c10} {
+    set cap_plate($cap) [bounds [cell_rects $cap metal3]]
+    set cap_top($cap) [bounds [cell_rects $cap mimcapcontact]]
+}
+
+# Core: shaper1 and the charge amplifier
 
 load core
 set core_width 245.0
@@ -665,16 +965,14 @@ via2 243.5 36.2
 via2 243.5 $vdd_rail
 vwire m3 243.5 36.2 $vdd_rail 0.6
 
-# Wire VSS: the Cf frame down the left edge to the shaper1 rail
-path m4 1.2 [expr {$cf_x + $frame_left}] [expr {$cf_y + $frame_bottom}] 0.9 [expr {$cf_y + $frame_bottom}] 0.9 0.6
-via23 0.9 0.6
-
-# Wire IN from the left edge through the input device gates to the Cf array
+# Wire IN from the left edge through the input device gates to the Cf array,
+# and on down to the reset switch
 set in_y [expr {$input_y - $gate_y}]
 set in_jog [expr {$cf_x + $cf_left + 0.25}]
 hwire m2 $in_y 0 [expr {$input_x - $ring_x - 1.0}] 0.32
 path m2 0.4 [expr {$input_x + $ring_x + 1.0}] $in_y $in_jog $in_y $in_jog [expr {$cf_y + $cf_track(IN)}]
 via2 $in_jog [expr {$cf_y + $cf_track(IN)}]
+vwire m2 $in_jog 186.0 $in_y 0.4
 
 # Wire TP from the left edge to the test capacitor
 hwire m3 [expr {$cf_y + $cf_track(TP)}] 0 [expr {$cf_x + $cf_left + 0.2}] 0.4
@@ -702,6 +1000,231 @@ hwire m3 [rs_strip 1] $shaper_width $core_width 0.4
 hwire m2 $vbl_strap $shaper_width $core_width 0.38
 hwire m2 $rail(ISH1) $shaper_width $core_width 0.4
 
+# Device rows of the amplifier, bottom to top, each part with the nets of
+# its pins: first and second contact (even and odd contacts of a
+# multi-finger device), then the gate
+set rows {
+    logic {
+        csa_switch_n xmpd {ICSA VSS PD}
+        csa_switch_n xmn1 {RSTN VSS PD}
+        csa_switch_n xmn2 {RSTN VSS RST}
+        csa_logic_p xmp1 {NORM VDD PD}
+        csa_logic_p xmp2 {RSTN NORM RST}
+        csa_switch_n xmn3 {RSTA VSS RSTN}
+        csa_logic_p xmp3 {RSTA VDD RSTN}
+        csa_switch_n xmn4 {PDN VSS PD}
+        csa_logic_p xmp4 {PDN VDD PD}
+        csa_nb_p xmnb {NBS VDD PD}
+        csa_long_n xmnd {VNC VSS VNC}
+        csa_mirror_n xmrs {VRP VSS IAON}
+        csa_sink_n xma0 {IAON VSS IAON}
+        csa_sink_n xmlb {LSA VSS IAON}
+        csa_sink_n xmka {ICAS VSS IAON}
+        csa_long_n xmlf {VDD LSA VBL}
+        csa_switch_n xmsh {SUM SH1 RSTA}
+        csa_switch_p xmshp {SUM SH1 RSTN}
+    }
+    lines {
+        csa_switch_n xmls {VLG ICSA RSTA}
+        csa_switch_p xmlsp {VLG ICSA RSTN}
+        csa_leak_n xmlr {VLG ICSA LRG}
+        csa_switch_p xmcs {VCG ICAS RSTN}
+        csa_switch_n xmcsn {VCG ICAS RSTA}
+        csa_leak_n xmcr {VCG ICAS CRG}
+        csa_m5 xm5 {ICAS VCS ICAS}
+        csa_shift_p xmlp {VLS VDD VRP}
+        csa_mirror_p xmro {VG VDD VRP}
+        csa_mhd xmhd {VSS OUT IAON}
+        csa_mlm xmlm {LSA VLS VLS}
+        csa_m4 xm4 {ICSA VSS ICSA}
+    }
+    leak {
+        csa_leak_diode xmlrr {LRG ICSA LRG}
+        csa_leak_diode xmcrr {CRG ICAS CRG}
+        csa_leak_source xmlrp {LRG VDD VRP}
+        csa_leak_source xmcrp {CRG VDD VRP}
+        csa_mrp xmrp {VDD VRP VRP}
+        csa_rcs xrcs {VDD VCS}
+    }
+    cascode {
+        csa_rnb xrnb {NBS VNC}
+        csa_m3c xm3c {n3 OUT VNC}
+    }
+    reset {
+        csa_rsw xrsw {SWM OUT}
+    }
+    load_b {
+        csa_m3b xm3b {VSS n3 VLG}
+    }
+    load_a {
+        csa_m3a xm3a {VSS n3 VLG}
+    }
+    input {
+        csa_logic_p xmsw {IN SWM RSTN}
+        csa_dummy_p xmdm {IN IN RSTA}
+        csa_switch_p xmph {n1 OUT PDN}
+        csa_m2 xm2 {n1 OUT VCG}
+    }
+}
+
+# Lines that enter a channel from outside: VBL and SH1 from shaper1 on the
+# right, IN from above. Each is listed as a pin.
+set entries(logic) {{VBL 235.0 40.0} {SH1 236.2 41.0}}
+set entries(input) [list [list IN $in_jog 186.0]]
+
+# Place the rows, each with its channel above it
+set y 42.0
+foreach {name parts} $rows {
+    set list {}
+    foreach {cell instance nets} $parts {
+        lappend list $cell $instance $nets
+    }
+    lassign [place_row 2.0 $y 1.0 $list] pins top
+    if {[info exists entries($name)]} {
+        lappend pins {*}$entries($name)
+    }
+    set order {}
+    foreach pin $pins {
+        set net [lindex $pin 0]
+        if {$net ni $order && $net ne "IN"} {
+            lappend order $net
+        }
+    }
+    if {$name eq "input"} {
+        lappend order IN
+    }
+    set row_pins($name) $pins
+    set row_order($name) $order
+    set row_base($name) [expr {$top + 0.9}]
+    set y [expr {$top + 0.9 + ([llength $order] - 1) * 0.8 + 1.3}]
+    foreach net $order {
+        lappend channels_of($net) $name
+    }
+}
+puts "layout: rows end at y = [format %.2f $y]"
+if {$y > 186.3} {
+    error "the amplifier rows reach y = $y, into the arrays above them"
+}
+
+# Spines on metal4: fixed where a net comes from outside the rows, the
+# rest in a bundle on the right for every net in more than one channel
+set vg_spine 209.6
+set vls_spine 211.0
+set out_spine 212.4
+set vnc_spine 215.2
+array set spine [list VSS 0.9 VDD 237.6 n1 38.7 VCG 20.0 VLG 133.0 \
+    VG $vg_spine VLS $vls_spine OUT $out_spine VNC $vnc_spine]
+set bundle 216.4
+foreach net [lsort [array names channels_of]] {
+    if {[llength $channels_of($net)] > 1 && ![info exists spine($net)]} {
+        set spine($net) $bundle
+        set bundle [expr {$bundle + 1.0}]
+    }
+}
+if {$bundle > 236.6} {
+    error "too many spines for the bundle"
+}
+
+# Reach the core's left edge with the control and bias ports, and the
+# SUM column with SUM
+foreach net {PD RST ICSA ICAS IAON} {
+    set extra_end(logic,$net) 0.25
+}
+set extra_end(logic,SUM) $sum_column
+set extra_end(load_a,VSS) 60.0
+
+# Draw the channels
+foreach {name parts} $rows {
+    channel $name $row_base($name) $row_pins($name) $row_order($name)
+}
+
+# Label the control and bias ports on their tracks
+foreach net {PD RST ICSA ICAS IAON} {
+    set y $track(logic,$net)
+    pin $net m3 0 [expr {$y - 0.2}] 0.6 [expr {$y + 0.2}]
+}
+
+# Bring VBL and SH1 up the right edge on metal4 and in on metal2
+via23 244.0 $vbl_strap
+path m4 0.4 244.0 $vbl_strap 244.0 40.0 241.0 40.0
+via23 241.0 40.0
+hwire m2 40.0 235.0 241.0 0.26
+via3 244.75 [rs_strip 1]
+path m4 0.4 244.75 [rs_strip 1] 244.75 41.0 242.0 41.0
+via23 242.0 41.0
+hwire m2 41.0 236.2 242.0 0.26
+
+# Take n1, VG, VLS and OUT off their lines onto their spines
+via23 $spine(n1) [expr {$input_y - $half_width / 2.0}]
+set spine_end(n1) [expr {$input_y - $half_width / 2.0}]
+hwire m2 [expr {$mf_y + $mf_track(VLS)}] $mf_end [expr {$vls_spine + 0.3}] 0.4
+foreach net {VG VLS OUT} {
+    set y [expr {$mf_y + $mf_track($net)}]
+    via23 $spine($net) $y
+    set spine_end($net) $y
+}
+
+# Join the Cf frame to the VSS track of the top channel
+vwire m4 60.0 [expr {$track(load_a,VSS) - 0.2}] [expr {$cf_y + $frame_bottom}] 0.6
+via3 60.0 $track(load_a,VSS)
+
+# Filter and hold capacitors above the core, bottom plates on metal3 at
+# y = 219.5. CCF has its bottom plate on VDD, the others on VSS.
+set cap_y 219.5
+proc place_cap {cap instance top_left top_right} {
+    global cap_plate cap_top cap_y
+    lassign $cap_plate($cap) plate_left plate_bottom
+    lassign $cap_top($cap) left bottom right top
+    if {$top_left ne ""} {
+        set x [expr {$top_left - $left}]
+    } else {
+        set x [expr {$top_right - $right}]
+    }
+    place $cap $instance $x [expr {$cap_y - $plate_bottom}]
+    return [list [expr {$x + $left}] [expr {$x + $right}] [expr {$cap_y - $plate_bottom + $top}]]
+}
+lassign [place_cap csa_ccf xccf 15.0 ""] ccf_left ccf_right ccf_top
+lassign [place_cap csa_clf xclf "" [expr {$spine(VLG) + 1.0}]] clf_left clf_right clf_top
+lassign [place_cap csa_c10 xcvg "" [expr {$vg_spine + 0.5}]] cvg_left cvg_right cvg_top
+lassign [place_cap csa_c10 xcnf [expr {$vnc_spine - 0.5}] ""] cnf_left cnf_right cnf_top
+foreach net {VCG VLG VG VNC} {
+    set spine_end($net) [expr {$cap_y + 3.0}]
+}
+
+# Tie the CCF bottom plate to the VDD rail
+rect m3 [expr {$ccf_left + 2.0}] [expr {$vdd_rail - 0.3}] [expr {$ccf_right - 2.0}] $cap_y
+for {set x [expr {$ccf_left + 3.0}]} {$x < $ccf_right - 2.5} {set x [expr {$x + 4.0}]} {
+    via2 $x $vdd_rail
+}
+
+# Tie the other bottom plates together and to the Cf frame on VSS. No
+# metal3 is painted under a capacitor, where it would cut into the MIM layer.
+set vss_line [expr {$cap_y - 0.3}]
+hwire m3 $vss_line $clf_left $cnf_right 0.6
+vwire m4 [expr {$clf_left + 2.0}] [expr {$cf_y + $frame_top}] [expr {$vss_line + 0.2}] 0.6
+via3 [expr {$clf_left + 2.0}] $vss_line
+
+# Join the VDD spine to both rails
+foreach y [list 36.2 $vdd_rail] {
+    via23 $spine(VDD) $y
+}
+set spine_end(VDD) [list 36.2 $vdd_rail]
+
+# Join the VSS spine to the shaper1 rail
+via23 $spine(VSS) 0.6
+set spine_end(VSS) 0.6
+
+# Draw the spines
+foreach net [array names spine] {
+    set ys $spine_y($net)
+    if {[info exists spine_end($net)]} {
+        lappend ys {*}$spine_end($net)
+    }
+    set width [expr {$net eq "VSS" ? 1.2 : 0.4}]
+    vwire m4 $spine($net) [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] $width
+}
+
 # Label the ports of the core
 set edge [expr {$core_width - 0.6}]
 pin VDD m2 0 [expr {$vdd_rail - 0.6}] 2.0 [expr {$vdd_rail + 0.6}]
@@ -713,10 +1236,9 @@ pin VBL m2 $edge [expr {$vbl_strap - 0.19}] $core_width [expr {$vbl_strap + 0.19
 pin ISH1 m2 $edge [expr {$rail(ISH1) - 0.2}] $core_width [expr {$rail(ISH1) + 0.2}]
 pin CSAOUT m2 $edge [expr {$mf_y + $mf_track(OUT) - 0.2}] $core_width [expr {$mf_y + $mf_track(OUT) + 0.2}]
 pin SUM m2 $edge 119.8 $core_width 120.2
-
-# Label the ports that only the undrawn parts of the amplifier use
-foreach net {PD RST ICSA ICAS IAON} y {60.0 75.0 90.0 105.0 120.0} {
-    pin $net m3 0 $y 1.0 [expr {$y + 0.4}]
+foreach net {VG VLG VCG VNC} {
+    set x $spine($net)
+    pin $net m4 [expr {$x - 0.2}] 188.0 [expr {$x + 0.2}] 188.6
 }
 save core
 puts "layout: core placed and wired"
