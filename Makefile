@@ -5,7 +5,7 @@ PYTHON ?= python3
 BENCHES := noise threshold count baseline wake power stability startup poweron
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlist typical corners check signoff results noise-breakdown mc layout trim datasheet clean
+.PHONY: all netlist typical corners check signoff results noise-breakdown mc layout layout-gds trim datasheet clean
 
 all: typical
 
@@ -37,7 +37,7 @@ check: $(VENV)/stamp
 	$(VENV)/bin/python -m pytest -v tests
 
 # Whole sign-off run on each configuration
-signoff: netlist
+signoff: netlist layout-gds
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff: $$config"; \
@@ -49,12 +49,18 @@ results:
 	$(PYTHON) tools/results_table.py
 
 # Draw the core in Magic and count its DRC errors with Magic's full rules.
-# Magic exits 0 after a Tcl error, so the script's last line is required.
+# Magic exits 0 after a Tcl error, so the script's own lines are required:
+# layout-gds needs the GDS written, and layout needs no DRC error as well.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
+layout-gds:
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null | tee build/layout.log
-	@grep -q "^layout: done" build/layout.log || { echo "make layout: the layout script failed"; exit 1; }
+	@grep -q "^layout: wrote" build/layout.log || { echo "make layout-gds: the layout script failed"; exit 1; }
+
+# Drawn core and its checks: DRC, LVS, extraction, the ENC row and its fault
+layout: netlist layout-gds
+	@grep -q "^layout: done" build/layout.log || { echo "make layout: Magic found DRC errors"; exit 1; }
+	signoff run signoff/core.toml
 
 # Noise shares by device group, from schematic runs outside CI. The patterns
 # follow the device names of the schematics and must follow their renames.

@@ -834,12 +834,16 @@ proc res_pins {data ox oy nets} {
 }
 
 # Place a row of parts left to right from x, lower edges at y, and return
-# the pins and the row's top
+# the pins and the row's top. A part named skip moves on to the x given.
 proc place_row {x y gap parts} {
     global part
     set pins {}
     set top $y
     foreach {cell instance nets} $parts {
+        if {$cell eq "skip"} {
+            set x $instance
+            continue
+        }
         set data $part($cell)
         set left [expr {$x + 0.8}]
         lappend pins {*}[place_part $cell $instance $left $y $nets]
@@ -1020,6 +1024,7 @@ set rows {
         csa_sink_n xma0 {IAON VSS IAON}
         csa_sink_n xmlb {LSA VSS IAON}
         csa_sink_n xmka {ICAS VSS IAON}
+        skip 204.0 {}
         csa_long_n xmlf {VDD LSA VBL}
         csa_switch_n xmsh {SUM SH1 RSTA}
         csa_switch_p xmshp {SUM SH1 RSTN}
@@ -1092,6 +1097,11 @@ foreach {name parts} $rows {
     }
     if {$name eq "input"} {
         lappend order IN
+    }
+
+    # Keep SH1 far from SUM, since their coupling adds to Cs
+    if {$name eq "logic"} {
+        set order [list SUM {*}[lsearch -all -inline -not -regexp $order {^(SUM|SH1)$}] SH1]
     }
     set row_pins($name) $pins
     set row_order($name) $order
