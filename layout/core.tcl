@@ -837,6 +837,7 @@ proc res_pins {data ox oy nets} {
 # the pins and the row's top. A part named skip moves on to the x given.
 proc place_row {x y gap parts} {
     global part
+    set start $x
     set pins {}
     set top $y
     foreach {cell instance nets} $parts {
@@ -852,7 +853,7 @@ proc place_row {x y gap parts} {
         set x [expr {$left + $width + 0.8 + $gap}]
         set top [expr {max($top, $y + $height)}]
     }
-    puts "layout: row at y = $y ends at x = [format %.2f [expr {$x - $gap}]], top [format %.2f $top]"
+    puts "layout: row at y = [format %.2f $y] to [format %.2f $top], x = $start to [format %.2f [expr {$x - $gap}]]"
     return [list $pins $top]
 }
 
@@ -1065,10 +1066,10 @@ set rows {
         csa_m3a xm3a {VSS n3 VLG}
     }
     input {
+        csa_m2 xm2 {n1 OUT VCG}
         csa_logic_p xmsw {IN SWM RSTN}
         csa_dummy_p xmdm {IN IN RSTA}
         csa_switch_p xmph {n1 OUT PDN}
-        csa_m2 xm2 {n1 OUT VCG}
     }
 }
 
@@ -1088,25 +1089,37 @@ foreach {name parts} $rows {
     if {[info exists entries($name)]} {
         lappend pins {*}$entries($name)
     }
-    set order {}
+    # Order the tracks: the control lines at the bottom, then the supplies
+    # as a shield, then the analog nets. IN enters from above, so it is the
+    # top track, with VDD below it, and SH1 is kept far from SUM.
+    set control {}
+    set supply {}
+    set analog {}
     foreach pin $pins {
         set net [lindex $pin 0]
-        if {$net ni $order && $net ne "IN"} {
-            lappend order $net
+        if {$net in [concat $control $supply $analog]} {
+            continue
+        }
+        if {$net in {PD RST NORM RSTN RSTA PDN}} {
+            lappend control $net
+        } elseif {$net in {VSS VDD}} {
+            lappend supply $net
+        } else {
+            lappend analog $net
         }
     }
     if {$name eq "input"} {
-        lappend order IN
-    }
-
-    # Keep SH1 far from SUM, since their coupling adds to Cs
-    if {$name eq "logic"} {
-        set order [list SUM {*}[lsearch -all -inline -not -regexp $order {^(SUM|SH1)$}] SH1]
+        set order [concat $control [lsearch -all -inline -not $analog IN] VDD IN]
+    } elseif {$name eq "logic"} {
+        set order [concat $control $supply SUM [lsearch -all -inline -not -regexp $analog {^(SUM|SH1)$}] SH1]
+    } else {
+        set order [concat $control $supply $analog]
     }
     set row_pins($name) $pins
     set row_order($name) $order
     set row_base($name) [expr {$top + 0.9}]
     set y [expr {$top + 0.9 + ([llength $order] - 1) * 0.8 + 1.3}]
+    puts "layout: channel of row $name has [llength $order] tracks"
     foreach net $order {
         lappend channels_of($net) $name
     }
@@ -1117,21 +1130,30 @@ if {$y > 186.3} {
 }
 
 # Spines on metal4: fixed where a net comes from outside the rows, the
-# rest in a bundle on the right for every net in more than one channel
+# rest in a bundle on the right for every net in more than one channel.
 set vg_spine 209.6
 set vls_spine 211.0
 set out_spine 212.4
 set vnc_spine 215.2
 array set spine [list VSS 0.9 VDD 237.6 n1 38.7 VCG 20.0 VLG 133.0 \
     VG $vg_spine VLS $vls_spine OUT $out_spine VNC $vnc_spine]
+# The control lines take the right end of the bundle, next to VDD and 2 um
+# away from the analog spines, since their swing couples into SWM and IN.
 set bundle 216.4
+set control_bundle 235.4
 foreach net [lsort [array names channels_of]] {
-    if {[llength $channels_of($net)] > 1 && ![info exists spine($net)]} {
+    if {[llength $channels_of($net)] < 2 || [info exists spine($net)]} {
+        continue
+    }
+    if {$net in {PD RST NORM RSTN RSTA PDN}} {
+        set spine($net) $control_bundle
+        set control_bundle [expr {$control_bundle - 1.0}]
+    } else {
         set spine($net) $bundle
         set bundle [expr {$bundle + 1.0}]
     }
 }
-if {$bundle > 236.6} {
+if {$bundle + 1.0 > $control_bundle} {
     error "too many spines for the bundle"
 }
 
@@ -1199,6 +1221,10 @@ lassign [place_cap csa_c10 xcvg "" [expr {$vg_spine + 0.5}]] cvg_left cvg_right 
 lassign [place_cap csa_c10 xcnf [expr {$vnc_spine - 0.5}] ""] cnf_left cnf_right cnf_top
 foreach net {VCG VLG VG VNC} {
     set spine_end($net) [expr {$cap_y + 3.0}]
+}
+foreach instance {xccf xclf xcvg xcnf} {
+    select cell $instance
+    puts "layout: $instance at [lmap value [box values] {format %.2f [expr {$value * 0.005}]}]"
 }
 
 # Tie the CCF bottom plate to the VDD rail
