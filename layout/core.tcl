@@ -1089,9 +1089,10 @@ foreach {name parts} $rows {
     if {[info exists entries($name)]} {
         lappend pins {*}$entries($name)
     }
-    # Order the tracks: the control lines at the bottom, then the supplies
-    # as a shield, then the analog nets. IN enters from above, so it is the
-    # top track, with VDD below it, and SH1 is kept far from SUM.
+    # Order the tracks: the control lines at the bottom, then VSS, the
+    # analog nets, VDD and OUT, so that a supply shields OUT from the bias
+    # lines. IN enters from above, so it is the top track, with VDD below
+    # it, and SH1 is kept far from SUM.
     set control {}
     set supply {}
     set analog {}
@@ -1108,12 +1109,14 @@ foreach {name parts} $rows {
             lappend analog $net
         }
     }
+    set outer [lsearch -all -inline -not -regexp $analog {^(IN|OUT|SUM|SH1)$}]
     if {$name eq "input"} {
-        set order [concat $control [lsearch -all -inline -not $analog IN] VDD IN]
+        set order [concat $control $outer OUT VDD IN]
     } elseif {$name eq "logic"} {
-        set order [concat $control $supply SUM [lsearch -all -inline -not -regexp $analog {^(SUM|SH1)$}] SH1]
+        set order [concat $control $supply SUM $outer SH1]
     } else {
-        set order [concat $control $supply $analog]
+        set order [concat $control [lsearch -all -inline $supply VSS] $outer \
+            [lsearch -all -inline $supply VDD] [lsearch -all -inline $analog OUT]]
     }
     set row_pins($name) $pins
     set row_order($name) $order
@@ -1133,7 +1136,7 @@ if {$y > 186.3} {
 # rest in a bundle on the right for every net in more than one channel.
 set vg_spine 209.6
 set vls_spine 211.0
-set out_spine 212.4
+set out_spine 213.0
 set vnc_spine 215.2
 array set spine [list VSS 0.9 VDD 237.6 n1 38.7 VCG 20.0 VLG 133.0 \
     VG $vg_spine VLS $vls_spine OUT $out_spine VNC $vnc_spine]
