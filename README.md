@@ -17,7 +17,7 @@ Mitpix is a SKY130 hard macro for one photon-counting channel of a hybrid X-ray 
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), made by the sign-off run `signoff run signoff/mitpix.toml` (`make signoff`). The table of every corner and point of that run is in `doc/results.md`. A row marked open is listed, with its reason, in `signoff/pending`.
+Every figure below is from the schematic netlists, taken before the core was drawn, by the sign-off run `signoff run signoff/mitpix.toml` (`make signoff`). The table of every corner and point of that run is in `doc/results.md`. A row marked open is listed, with its reason, in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Every figure below is from the schematic netlists (no layout is drawn yet), made
 | Hits from twenty 1 fC pulses after the wake (worse of 1 and 60 pA) | exactly 20 | 20 | 10 | 9 | open at both extremes |
 | Power-on settling, PD high | (stated) | 135 us | 413 us | 52 us | met |
 
-The model, the trim bench and its dispersion rows, the trim logic and its flow, the datasheet and most of the drawn charge amplifier (see Drawn core) are not built yet, and their rows are open.
+The model, the trim bench and its dispersion rows, the trim logic and its flow and the datasheet are not built yet, and their rows are open.
 
 ## Ports
 
@@ -81,14 +81,14 @@ Other targets:
 | `make corners` | every bench at every corner of the specification |
 | `make signoff` | `signoff run` on each configuration in `signoff/` |
 | `make results` | writes `doc/results.md` from the last sign-off run |
-| `make layout` | draws the core in Magic into `build/layout/` and checks it with Magic's DRC |
+| `make layout` | draws the core in Magic into `build/layout/` and runs its sign-off (DRC, LVS, extraction, the ENC row and the layout fault) |
 | `make noise-breakdown` | runs the noise bench on the schematics at tt, ss_cold and ff_hot and prints the ENC of each device group (input device, amplifier load, filtered bias lines, bias, Rs, leakage and the rest) |
 
 `make mc`, `make trim` and `make datasheet` are not built yet and stop with an error.
 
 ## Drawn core
 
-The core (`csa` and `shaper1`) is drawn by one Magic Tcl script, `layout/core.tcl`. The PDK's device generators draw every device into a cell of its own, and the script places and wires these cells with plain paint, contacts and vias. `make layout` runs it, writes `build/layout/core.gds` with every block as a subcell, then counts the DRC errors of each block with Magic's full rules and fails on any. It takes a few seconds.
+The core (`csa` and `shaper1`) is drawn by one Magic Tcl script, `layout/core.tcl`. The PDK's device generators draw every device into a cell of its own, and the script places and wires these cells with plain paint, contacts and vias. `make layout` runs the script, which writes `build/layout/core.gds` with every block as a subcell and counts the DRC errors of each block with Magic's full rules, and then runs the core's own sign-off, `signoff run signoff/core.toml`. It fails if either finds a fault. `make layout-gds` runs the script alone and fails only when no GDS is written. The whole of `make layout` takes about RUNTIME s (the script about 3 s).
 
 ![Drawn core](doc/layout.png)
 
@@ -98,19 +98,42 @@ The core (`csa` and `shaper1`) is drawn by one Magic Tcl script, `layout/core.tc
 | `input_device` | 5.1, 201.4 | 33.8 x 8.4 | input device XM1, pfet_01v8_lvt W = 150 um, L = 0.7 um, 30 interdigitated fingers, source and bulk on VDD |
 | `cf_array` | 40.4, 187.1 | 90.5 x 27.1 | Cf, the test capacitor and the 20 copies as 3.4 um cap_mim_m3_1 units |
 | `mf_array` | 134.7, 194.3 | 75.4 x 12.7 | Mf, its replica and the 20 copies as nfet_01v8 units of W = 0.42 um, L = 4 um |
+| amplifier rows | 2.0, 42.0 | 222 x 132 | every other device of `csa`, in eight rows (below) |
+| `xccf` | 14.6, 219.5 | 46.9 x 45.4 | CCF, 45 x 45 um, VCG to VDD |
+| `xclf` | 64.0, 219.5 | 71.9 x 70.4 | CLF, 70 x 70 um, VLG to VSS |
+| `xcvg`, `xcnf` | 200.1 and 214.3, 219.5 | 11.9 x 10.4 | CVG (VG) and CNF (VNC), 10 x 10 um, to VSS |
+
+The core is 245.0 x 289.9 um. The capacitors sit above the VDD rail, in a band that was added to the outline for them.
 
 Each array has two active rows of eleven units, framed by a row and a column of dummies on every side. Mf is placed in the centre column of the upper row of its array with its replica just below it, Cf and the test capacitor take the same places in theirs, and the twenty copies fill the other places, so they are point-symmetric about the array centre. Every dummy is tied to VSS: the gate, source and drain of a transistor, and both plates of a capacitor. The tracks in the channel between the two rows line up from one array to the other. IN runs between grounded tracks, and TP has a grounded track between it and SUM. The input pair and the mirror of `shaper1` are interdigitated ABBAABBA and ABBA. You set the input device's width, length and finger count at the top of the script. The picture is made with `$PYTHON_EXE tools/layout_png.py build/layout/core.gds $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout.png`.
 
-| Port | Edge | Layer |
+The rest of the charge amplifier is placed in rows, each with its own routing channel above it. Every device keeps the finger width of the schematic and has its own guard ring, tied to VSS (nfet) or VDD (pfet). Each device terminal is brought up on metal2 to a metal3 track of its net in the channel, and a net that appears in more than one channel, or comes from the blocks above, runs on a vertical metal4 spine. Most spines sit in a bundle at x = 216 to 229 um. VSS runs on a spine along the left edge and VDD on one at x = 237.6 um, joined to the rails of `shaper1` and of the core top.
+
+| Row | y (um) | Devices |
+|---|---|---|
+| logic | 42.0 to 45.5 | XMPD, XMN1 to XMN4, XMP1 to XMP4, XMNB, XMND, XMRS, XMA0, XMLB, XMKA, and at the right end XMLF, XMSH, XMSHP |
+| lines | 61.3 to 69.7 | XMLS, XMLSP, XMLR, XMCS, XMCSN, XMCR, XM5, XMLP, XMRO, XMHD, XMLM, XM4 |
+| leak | 84.7 to 106.1 | XMLRR, XMCRR, XMLRP, XMCRP, XMRP, XRCS1 and XRCS2 |
+| cascode | 113.9 to 120.4 | XRNB1 and XRNB2, XM3C |
+| reset | 125.8 to 136.6 | XRSW1 and XRSW2 |
+| load | 140.4 to 155.0 | XM3 as two parallel devices of 25 and 26 fingers, one row each |
+| input | 158.8 to 165.3 | XMSW, XMDM, XMPH, XM2 (96 fingers) |
+
+Each pair of series resistors is one serpentine of res_high_po_0p35 strips of the same total length: XRSW1 and XRSW2 are 12 strips of 200 um (2 x 1200 um), XRCS1 and XRCS2 are 4 of 80 um (2 x 160 um), and XRNB1 and XRNB2 are 4 of 150 um (2 x 300 um). The middle nodes (SWR, VCS1, NB1) have no other connection, so LVS merges each pair.
+
+| Port | Place | Layer |
 |---|---|---|
 | VDD | top rail, left end | met2 |
 | VSS | bottom rail, left end | met2 |
 | IN, TP | left | met2, met3 |
-| PD, RST, ICSA, ICAS, IAON | left, not wired yet | met3 |
+| PD, RST, ICSA, ICAS, IAON | left, on the tracks of the logic row | met3 |
 | SH1, VBL, ISH1 | right, beside `shaper1` | met3, met2, met2 |
 | CSAOUT, SUM | right | met2 |
+| VG, VLG, VCG, VNC | on their spines at y = 188 um | met4 |
 
-The rest of the charge amplifier is not drawn yet: the cascode, the load, the filtered bias lines and their switches, the reset switch and its dummy, the hold and the small logic. The area kept free for it is x = 1.5 to 239.3 um, y = 37.5 to 186.5 um (about 35,000 um2), and the band above the Rs segments inside `shaper1` (x = 3 to 150 um, y = 12 to 36.8 um) is empty as well. The node n1 of the input device and the VG and VLS tracks of the Mf array end in stubs for it. LVS and extraction of the core are not part of `make layout` yet; they come with the core's own sign-off configuration once the charge amplifier is complete.
+The netlist for LVS and extraction is `build/netlist/core.spice`, which `make netlist` writes from `design/core.spice` and the netlists of `csa` and `shaper1` without their estimated wire loads (every `Cw_` instance). The last `signoff run signoff/core.toml` gave no DRC error in Magic's full rules and in the KLayout deck, a unique LVS match, and an ENC of ENC_TT e- at tt, ENC_SS e- at ss_cold and ENC_FF e- at ff_hot on the extracted core (limit 150 e-). The planted fault `tests/faults/reset_dummy_on_swm.patch` moves the second contact of the reset switch dummy from IN to SWM, and LVS catches it.
+
+In `signoff/mitpix.toml` the core is listed with its layout in place of `csa` and `shaper1`, so every bench there simulates the extracted core. Note that Magic extracts a capacitance between the two plates of a MIM capacitor beside the device itself (9.85 fF for a lone 10.2 um cap_mim_m3_1). On Cs of `shaper1` this comes to 12.7 fF between SH1 and SUM, which slows the first shaper stage, and the twenty copy capacitors give 43 fF between CSAOUT and SUM. Per-device noise shares, which group devices by their schematic names, need a `--schematic` run (`make noise-breakdown`).
 
 ## Layout of the repository
 
