@@ -1159,6 +1159,9 @@ foreach net [lsort [array names channels_of]] {
 if {$bundle + 1.0 > $control_bundle} {
     error "too many spines for the bundle"
 }
+foreach net [lsort [array names spine]] {
+    puts "layout: spine $net at x = $spine($net)"
+}
 
 # Reach the core's left edge with the control and bias ports, and the
 # SUM column with SUM

@@ -88,7 +88,7 @@ Other targets:
 
 ## Drawn core
 
-The core (`csa` and `shaper1`) is drawn by one Magic Tcl script, `layout/core.tcl`. The PDK's device generators draw every device into a cell of its own, and the script places and wires these cells with plain paint, contacts and vias. `make layout` runs the script, which writes `build/layout/core.gds` with every block as a subcell and counts the DRC errors of each block with Magic's full rules, and then runs the core's own sign-off, `signoff run signoff/core.toml`. It fails if either finds a fault. `make layout-gds` runs the script alone and fails only when no GDS is written. The whole of `make layout` takes about RUNTIME s (the script about 3 s).
+The core (`csa` and `shaper1`) is drawn by one Magic Tcl script, `layout/core.tcl`. The PDK's device generators draw every device into a cell of its own, and the script places and wires these cells with plain paint, contacts and vias. `make layout` runs the script, which writes `build/layout/core.gds` with every block as a subcell and counts the DRC errors of each block with Magic's full rules, and then runs the core's own sign-off, `signoff run signoff/core.toml`. It fails if either finds a fault. `make layout-gds` runs the script alone and fails only when no GDS is written. The whole of `make layout` takes about 40 s, of which the script takes 3 s and the ENC runs most of the rest.
 
 ![Drawn core](doc/layout.png)
 
@@ -107,7 +107,7 @@ The core is 245.0 x 289.9 um. The capacitors sit above the VDD rail, in a band t
 
 Each array has two active rows of eleven units, framed by a row and a column of dummies on every side. Mf is placed in the centre column of the upper row of its array with its replica just below it, Cf and the test capacitor take the same places in theirs, and the twenty copies fill the other places, so they are point-symmetric about the array centre. Every dummy is tied to VSS: the gate, source and drain of a transistor, and both plates of a capacitor. The tracks in the channel between the two rows line up from one array to the other. IN runs between grounded tracks, and TP has a grounded track between it and SUM. The input pair and the mirror of `shaper1` are interdigitated ABBAABBA and ABBA. You set the input device's width, length and finger count at the top of the script. The picture is made with `$PYTHON_EXE tools/layout_png.py build/layout/core.gds $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout.png`.
 
-The rest of the charge amplifier is placed in rows, each with its own routing channel above it. Every device keeps the finger width of the schematic and has its own guard ring, tied to VSS (nfet) or VDD (pfet). Each device terminal is brought up on metal2 to a metal3 track of its net in the channel, and a net that appears in more than one channel, or comes from the blocks above, runs on a vertical metal4 spine. Most spines sit in a bundle at x = 216 to 229 um. VSS runs on a spine along the left edge and VDD on one at x = 237.6 um, joined to the rails of `shaper1` and of the core top.
+The rest of the charge amplifier is placed in rows, each with its own routing channel above it. Every device keeps the finger width of the schematic and has its own guard ring, tied to VSS (nfet) or VDD (pfet). Each device terminal is brought up on metal2 to a metal3 track of its net in the channel, and a net that appears in more than one channel, or comes from the blocks above, runs on a vertical metal4 spine. The analog spines sit in a bundle at x = 216.4 to 226.4 um, and the control lines (RSTN, RSTA, PDN) at 233.4 to 235.4 um, 7 um away from them. VSS runs on a spine along the left edge and VDD on one at x = 237.6 um, joined to the rails of `shaper1` and of the core top. In each channel the control lines take the bottom tracks and VSS, VDD or both lie between them and the analog nets, OUT has VDD beside it where the channel holds VDD, and SH1 is kept far from SUM, because the switching of the control lines at RST falling reaches the amplifier through these couplings.
 
 | Row | y (um) | Devices |
 |---|---|---|
@@ -131,7 +131,7 @@ Each pair of series resistors is one serpentine of res_high_po_0p35 strips of th
 | CSAOUT, SUM | right | met2 |
 | VG, VLG, VCG, VNC | on their spines at y = 188 um | met4 |
 
-The netlist for LVS and extraction is `build/netlist/core.spice`, which `make netlist` writes from `design/core.spice` and the netlists of `csa` and `shaper1` without their estimated wire loads (every `Cw_` instance). The last `signoff run signoff/core.toml` gave no DRC error in Magic's full rules and in the KLayout deck, a unique LVS match, and an ENC of ENC_TT e- at tt, ENC_SS e- at ss_cold and ENC_FF e- at ff_hot on the extracted core (limit 150 e-). The planted fault `tests/faults/reset_dummy_on_swm.patch` moves the second contact of the reset switch dummy from IN to SWM, and LVS catches it.
+The netlist for LVS and extraction is `build/netlist/core.spice`, which `make netlist` writes from `design/core.spice` and the netlists of `csa` and `shaper1` without their estimated wire loads (every `Cw_` instance). The last `signoff run signoff/core.toml` gave no DRC error in Magic's full rules and in the KLayout deck, a unique LVS match, and an ENC of 65.4 e- at tt, 53.5 e- at ss_cold and 76.5 e- at ff_hot on the extracted core (limit 150 e-), against 65.3 e- at tt on the schematic. The planted fault `tests/faults/reset_dummy_on_swm.patch` moves the second contact of the reset switch dummy from IN to SWM, and LVS catches it.
 
 In `signoff/mitpix.toml` the core is listed with its layout in place of `csa` and `shaper1`, so every bench there simulates the extracted core. Note that Magic extracts a capacitance between the two plates of a MIM capacitor beside the device itself (9.85 fF for a lone 10.2 um cap_mim_m3_1). On Cs of `shaper1` this comes to 12.7 fF between SH1 and SUM, which slows the first shaper stage, and the twenty copy capacitors give 43 fF between CSAOUT and SUM. Per-device noise shares, which group devices by their schematic names, need a `--schematic` run (`make noise-breakdown`).
 
