@@ -76,3 +76,11 @@ The shaper1 reset gate holds SUM at the shaper1 output in reset, which moves the
 ## Output level of the amplifier against the corner
 
 The first level shift (an lvt follower from VBL) moved with the threshold of the follower and with the subthreshold slope of Mf, so the output at 1 pA sat at 0.60 V at ss_cold and 0.895 V at ff_hot (copy headroom 5 mV). The level shift is now a standard-VT follower (0.42/8 um, high current density) followed by an lvt diode (56/1 um, low density). The threshold difference of the two device types and the density ratio hold VLS 0.42 to 0.50 V below VBL, falling with temperature, which cancels most of the rise of the Mf gate-source offset with temperature. The output at 1 pA is now 0.65 to 0.74 V over the corners (copy headroom 165 to 248 mV).
+
+## Control lines coupling into the drawn core
+
+The first wiring of the drawn core ran the RSTN spine beside the SWM spine and put the RSTA and PDN tracks next to ICSA, NBS and the amplifier output. The extraction gave 23 fF from RSTN to SWM, 21 fF from RSTA to ICSA, 22 fF from PDN to NBS and 19 fF from PDN to CSAOUT. As RST fell, the amplifier output then stepped down by 25 mV at tt where the schematic steps up by 5 mV, and the twenty copy capacitors turned the step into a HIT (false_hits 1 at tt, at 1 and 60 pA). The control lines now take the bottom tracks of every channel, with a supply track between them and the analog nets, OUT has VDD beside it, and their spines lie 7 um from the analog ones. RSTN to SWM is now below 0.8 fF, the largest coupling of a control line into an analog net is 3.3 fF (RSTN to ICSA, a diode-held bias line), and the wake bench gives no false HIT at any corner.
+
+## MIM capacitors in the extraction
+
+Magic extracts a capacitance between the two plates of a cap_mim_m3_1 beside the device itself: 9.85 fF for a lone 10.2 x 10.2 um unit, about 5 % of its value. In `shaper1` this puts 12.7 fF between SH1 and SUM, most of it across Cs, and the twenty copy units put 43 fF between CSAOUT and SUM. On the extracted core the gain for 1 fC at tt falls from 24.2 to 23.1 mV and the peaking time rises from 1.081 to 1.100 us. The threshold at mid-code rises from 0.498 to 0.521 fC at the VTHR set on the schematic. In an earlier version of the wiring, removing the SH1 to SUM capacitance alone from the extracted netlist moved the peaking time from 1.108 to 1.078 us.
