@@ -172,12 +172,14 @@ set mirror_x 221.0
 set mirror_y 31.0
 set output_x 234.5
 
-# Metal3 columns beside the rows
+# Metal3 columns beside the rows. The OUT column stands 2.5 um from the SUM
+# column, since their coupling adds to Cs.
 set vss_column 208.2
 set n1_column 209.0
 set diode_column 209.8
 set tail_column 210.6
-set out_column 238.4
+set out_column 237.0
+set out_contact 238.4
 set sum_column 239.5
 
 # Place the shaper devices, Rs along the whole bottom edge
@@ -341,7 +343,7 @@ vwire m2 [expr {$rz_x - 27.645}] 0.6 $rz_y 0.32
 # Wire OUT: sink drains, XM6, both capacitor tops and the Rs end
 set out_bus 26.0
 via2 $out_column $rail(OUT)
-via12 $out_column [rs_strip 1]
+via12 $out_contact [rs_strip 1]
 path m3 0.4 $shaper_width [rs_strip 1] $out_column [rs_strip 1] $out_column 31.5 $output_drain 31.5
 via3 $out_column $out_bus
 hwire m4 $out_bus [expr {$cc_x - 1.5}] [expr {$out_column + 0.2}] 1.0
