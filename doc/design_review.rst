@@ -174,7 +174,7 @@ Review of the changed plan
      - A kind analog configuration cannot pass a row whose bench holds an undrawn cell, LVS refuses the wire loads, and probes by schematic path break on the flat extraction.
      - high
      - ``signoff/core.toml`` lists ``core`` alone and its noise deck includes the other leaves itself. The wire loads carry ``lvs_ignore=open``. Every net a bench reads inside the core is a port of ``core``.
-     - ``signoff run signoff/core.toml`` (see the README for the result).
+     - ``signoff run signoff/core.toml``: DRC clean, LVS match, ENC 65.4 e- at tt, 53.5 e- at ss_cold and 76.5 e- at ff_hot on the extracted core. ``signoff run signoff/mitpix.toml`` on the extracted core: ``poweron_settling`` 151 us at tt, 531 us at ss_cold, 52 us at ff_hot.
    * - 28
      - The comparator's hysteresis makes a bisection of operating points land on either side, and the CPU budget left out the core configuration, the faults and the flow.
      - high

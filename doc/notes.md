@@ -89,3 +89,11 @@ The open case is listed as `wake_margin` in `signoff/pending`.
 ## DC sweeps of the channel lose the comparator state
 
 A `.dc` sweep of VTHR on the whole channel at 1 pA needs ngspice's gmin stepping at every point, because Newton's method does not converge from the previous point (not with itl2 = 1000 either, nor with KLU, other pivot settings or looser tolerances). The fallback starts each point from the junction initial values, so the comparator forgets its state. A sweep down and a sweep up in 0.5 mV steps both tripped between 2.0 and 2.5 mV above the shaper2 output, with no hysteresis, and each point took about 0.7 s. The trouble is numerical and sits in the Rs segments of shaper1: with ten ideal resistors in their place (bias and shaper1 alone), or with the same kit resistors placed one subcircuit level deeper (whole channel), Newton converges at every point. The offsets bench therefore takes the trip point from a slow falling ramp of VTHR in a transient (0.05 mV/us, 13 s a run), which keeps the state. A ramp down and back up in one transient (tt, no mismatch) tripped 0.03 mV above the shaper2 output and released 2.48 mV above it, so the `.dc` sweeps had landed near the release point in both directions, about 2.4 mV away from the trip that a pulse sees. Halving the rate moved the trip by 0.014 mV. Any bench that sweeps the comparator against TRIM must do the same or show that its sweep keeps the state.
+
+## Control lines coupling into the drawn core
+
+The first wiring of the drawn core ran the RSTN spine beside the SWM spine and put the RSTA and PDN tracks next to ICSA, NBS and the amplifier output. The extraction gave 23 fF from RSTN to SWM, 21 fF from RSTA to ICSA, 22 fF from PDN to NBS and 19 fF from PDN to CSAOUT. As RST fell, the amplifier output then stepped down by 25 mV at tt where the schematic steps up by 5 mV, and the twenty copy capacitors turned the step into a HIT (false_hits 1 at tt, at 1 and 60 pA). The control lines now take the bottom tracks of every channel, with a supply track between them and the analog nets, OUT has VDD beside it, and their spines lie 7 um from the analog ones. RSTN to SWM is now below 0.8 fF, the largest coupling of a control line into an analog net is 3.3 fF (RSTN to ICSA, a diode-held bias line), and the wake bench gives no false HIT at any corner.
+
+## MIM capacitors in the extraction
+
+Magic extracts a capacitance between the two plates of a cap_mim_m3_1 beside the device itself: 9.85 fF for a lone 10.2 x 10.2 um unit, about 5 % of its value. In `shaper1` this puts 12.7 fF between SH1 and SUM, most of it across Cs, and the twenty copy units put 43 fF between CSAOUT and SUM. On the extracted core the gain for 1 fC at tt falls from 24.2 to 23.1 mV and the peaking time rises from 1.081 to 1.100 us. The threshold at mid-code rises from 0.498 to 0.521 fC at the VTHR set on the schematic. In an earlier version of the wiring, removing the SH1 to SUM capacitance alone from the extracted netlist moved the peaking time from 1.108 to 1.078 us.
