@@ -916,6 +916,7 @@ mos csa_mrp $pfet 4.2 4 2
 mos csa_m4 $nfet 6 8
 mos csa_m5 $pfet 4.1 1.5
 mos csa_switch_n $nfet 0.42 0.15
+mos csa_bypass_n $nfet 2 0.15
 mos csa_switch_p $pfet 0.42 0.35
 mos csa_logic_p $pfet 0.84 0.35
 mos csa_dummy_p $pfet 0.63 0.35
@@ -1033,11 +1034,11 @@ set rows {
         csa_switch_p xmshp {SUM SH1 RSTN}
     }
     lines {
-        csa_switch_n xmls {VLG ICSA RSTA}
+        csa_bypass_n xmls {VLG ICSA RSTA}
         csa_switch_p xmlsp {VLG ICSA RSTN}
         csa_leak_n xmlr {VLG ICSA LRG}
         csa_switch_p xmcs {VCG ICAS RSTN}
-        csa_switch_n xmcsn {VCG ICAS RSTA}
+        csa_bypass_n xmcsn {VCG ICAS RSTA}
         csa_leak_n xmcr {VCG ICAS CRG}
         csa_m5 xm5 {ICAS VCS ICAS}
         csa_shift_p xmlp {VLS VDD VRP}
