@@ -81,4 +81,4 @@ The plan of the channel was reviewed before any circuit was drawn, by reading it
      - In a kind analog configuration a row whose bench holds an undrawn cell cannot pass, LVS refuses the estimated wire capacitors, a probe into the extracted core by schematic path breaks, and per-device noise shares break on renumbered devices.
      - high
      - ``signoff/core.toml`` lists the core alone and its noise deck includes the other blocks' netlists. ``make netlist`` writes a load-free core for LVS and extraction. Every net that a bench reads is a port of the core, and the noise shares come from a ``--schematic`` run.
-     - ``signoff run signoff/core.toml``: DRC clean, LVS match, ENC 65.4 e- at tt, 53.5 e- at ss_cold and 76.5 e- at ff_hot on the extracted core. ``signoff run signoff/mitpix.toml`` on the extracted core: ``poweron_settling`` 151 us at tt, 531 us at ss_cold, 52 us at ff_hot.
+     - ``signoff run signoff/core.toml``: DRC clean, LVS match, ENC 65.4 e- at tt, 53.5 e- at ss_cold and 76.5 e- at ff_hot on the extracted core. ``signoff run signoff/mitpix.toml`` on the extracted core: ``poweron_settling`` 150 us at tt, 531 us at ss_cold, 53 us at ff_hot.

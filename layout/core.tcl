@@ -1091,6 +1091,7 @@ foreach {name parts} $rows {
     if {[info exists entries($name)]} {
         lappend pins {*}$entries($name)
     }
+
     # Order the tracks: the control lines at the bottom, then VSS, the
     # analog nets, VDD and OUT, so that a supply shields OUT from the bias
     # lines. IN enters from above, so it is the top track, with VDD below
@@ -1120,6 +1121,8 @@ foreach {name parts} $rows {
         set order [concat $control [lsearch -all -inline $supply VSS] $outer \
             [lsearch -all -inline $supply VDD] [lsearch -all -inline $analog OUT]]
     }
+
+    # Leave room for the channel above the row
     set row_pins($name) $pins
     set row_order($name) $order
     set row_base($name) [expr {$top + 0.9}]
@@ -1142,8 +1145,8 @@ set out_spine 213.0
 set vnc_spine 215.2
 array set spine [list VSS 0.9 VDD 237.6 n1 38.7 VCG 20.0 VLG 133.0 \
     VG $vg_spine VLS $vls_spine OUT $out_spine VNC $vnc_spine]
-# The control lines take the right end of the bundle, next to VDD and 2 um
-# away from the analog spines, since their swing couples into SWM and IN.
+# The control lines take the right end of the bundle, next to VDD and away
+# from the analog spines, since their swing couples into SWM and IN.
 set bundle 216.4
 set control_bundle 235.4
 foreach net [lsort [array names channels_of]] {
@@ -1204,7 +1207,7 @@ foreach net {VG VLS OUT} {
     set spine_end($net) $y
 }
 
-# Join the Cf frame to the VSS track of the top channel
+# Join the Cf frame to the VSS track above the upper load row
 vwire m4 60.0 [expr {$track(load_a,VSS) - 0.2}] [expr {$cf_y + $frame_bottom}] 0.6
 via3 60.0 $track(load_a,VSS)
 
