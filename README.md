@@ -133,7 +133,7 @@ Each pair of series resistors is one serpentine of res_high_po_0p35 strips of th
 
 The netlist for LVS and extraction is `build/netlist/core.spice`, which `make netlist` writes from `design/core.spice` and the netlists of `csa` and `shaper1` without their estimated wire loads (every `Cw_` instance). The last `signoff run signoff/core.toml` gave no DRC error in Magic's full rules and in the KLayout deck, a unique LVS match, and an ENC of 65.4 e- at tt, 53.5 e- at ss_cold and 76.5 e- at ff_hot on the extracted core (limit 150 e-), against 65.3 e- at tt on the schematic. The planted fault `tests/faults/reset_dummy_on_swm.patch` moves the second contact of the reset switch dummy from IN to SWM, and LVS catches it.
 
-In `signoff/mitpix.toml` the core is listed with its layout in place of `csa` and `shaper1`, so every bench there simulates the extracted core. Note that Magic extracts a capacitance between the two plates of a MIM capacitor beside the device itself (9.85 fF for a lone 10.2 um cap_mim_m3_1). On Cs of `shaper1` this comes to 12.7 fF between SH1 and SUM, which slows the first shaper stage, and the twenty copy capacitors give 43 fF between CSAOUT and SUM. On the extracted core the peaking time at tt is 1.107 us and the threshold at mid-code 0.521 fC, both just past their rows (1.1 us and 0.52 fC), against 1.081 us and 0.498 fC on the schematic (see the design notes). Per-device noise shares, which group devices by their schematic names, need a `--schematic` run (`make noise-breakdown`).
+In `signoff/mitpix.toml` the core is listed with its layout in place of `csa` and `shaper1`, so every bench there simulates the extracted core. Note that Magic extracts a capacitance between the two plates of a MIM capacitor beside the device itself (9.85 fF for a lone 10.2 um cap_mim_m3_1). In `shaper1` this puts 12.7 fF between SH1 and SUM, most of it across Cs, which slows the first shaper stage, and the twenty copy capacitors give 43 fF between CSAOUT and SUM. On the extracted core the peaking time at tt is 1.107 us and the threshold at mid-code 0.521 fC, both just past their rows (1.1 us and 0.52 fC), against 1.081 us and 0.498 fC on the schematic (see the design notes). Per-device noise shares, which group devices by their schematic names, need a `--schematic` run (`make noise-breakdown`).
 
 ## Layout of the repository
 
