@@ -5,7 +5,7 @@
 .include $ROOT/design/channel.spice
 
 * global threshold, set once at tt for 0.5 fC and held everywhere
-.param vthr_level=0.9145
+.param vthr_level=0.9144
 .param vbl_level=0.9
 
 * test capacitance, the typical value until a bench measures its own corner

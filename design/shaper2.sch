@@ -130,26 +130,26 @@ mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -140 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} -240 0 3 0 {name=R1A
 W=0.35
-L=60
+L=57
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} -100 0 3 0 {name=R1B
 W=0.35
-L=60
+L=57
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 60 0 0 {name=C1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1140 0 3 0 {name=R2A
 W=0.35
-L=60
+L=57
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1280 0 3 0 {name=R2B
 W=0.35
-L=60
+L=57
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -174,7 +174,7 @@ N -70 0 40 0 {lab=MID}
 C {devices/lab_wire.sym} 0 0 0 0 {name=l4 sig_type=std_logic lab=MID}
 N 40 0 40 30 {lab=MID}
 C {devices/gnd.sym} 40 90 0 0 {name=l5 sig_type=std_logic lab=VSS global=false}
-T {first pole, 2 x 61 k = 122 k} -300 90 0 0 0.2 0.2 {}
+T {first pole, 2 x 58 k = 116 k} -300 90 0 0 0.2 0.2 {}
 T {4.1 pF for tau2 0.5 us and low kT/C noise} 0 125 0 0 0.2 0.2 {}
 N 40 0 280 0 {lab=MID}
 N 320 0 430 0 {lab=VSS}

@@ -56,7 +56,7 @@ The model, the trim bench and its dispersion rows, the trim logic and its flow a
 | RST | digital in | keeps the reset switch closed after PD falls |
 | VDD, VSS | supply | 1.7 to 1.9 V |
 
-The benches set VTHR to 0.9145 V, which gives the 0.5 fC threshold at tt, and hold it at every corner.
+The benches set VTHR to 0.9144 V, which gives the 0.5 fC threshold at tt, and hold it at every corner.
 
 ## Wake sequence
 
