@@ -1,6 +1,6 @@
 # Mitpix
 
-Mitpix is a SKY130 hard macro for one photon-counting channel of a hybrid X-ray imager with 1 mm pixels. Holes from a bump-bonded silicon pixel (700 fF, with 200 fF of bond and pad, leaking 1 to 60 pA) enter a charge amplifier with a self-adaptive continuous reset. An N = 20 copy of the feedback MOSFET and of Cf drives the first shaper stage with 20 times the input current, which gives current gain and pole-zero cancellation with no tuning. A second stage completes a CR-RC2 shaper of 1 us peaking, and a continuous-time comparator with a 6-bit trim DAC turns each pulse above the global threshold into a HIT pulse for the pixel counter. The channel runs from 1.7 to 1.9 V over -40 to 70 C and sleeps between frames.
+Mitpix is a SKY130 hard macro for one photon-counting channel of a hybrid X-ray imager with 1 mm pixels. Holes from a bump-bonded silicon pixel (700 fF, with 200 fF of bond and pad, leaking 1 to 60 pA) enter a charge amplifier with a self-adaptive continuous reset. The amplifier is a wide-swing telescopic cascode, whose cascode gate follows a replica of the cascode so that the input device keeps about 0.33 V at every corner, and the gate lines of its load and cascode are filtered below 300 Hz by long MOS resistors in weak inversion. An N = 20 copy of the feedback MOSFET and of Cf drives the first shaper stage with 20 times the input current, which gives current gain and pole-zero cancellation with no tuning. A second stage completes a CR-RC2 shaper of 1 us peaking, and a continuous-time comparator with a 6-bit trim DAC turns each pulse above the global threshold into a HIT pulse for the pixel counter. The channel runs from 1.7 to 1.9 V over -40 to 70 C and sleeps between frames.
 
 ```
             VDD  PD RST                     VBL        VTHR   TRIM[5:0]
@@ -60,7 +60,7 @@ The benches set VTHR to 0.9144 V, which gives the 0.5 fC threshold at tt, and ho
 
 ## Wake sequence
 
-Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, the input is held near its active level, and the replica of the feedback MOSFET stays biased from the always-on reference. Drive PD low at t0 and RST low at t0 + 5 us. The bias starts within 1 us, the filtered bias lines of the amplifier settle while RST is high, and the output of the charge amplifier then walks down to its working level as the leakage charges Cf. The copy delivers 20 times the input current throughout, so the shaper baseline is settled well before t0 + 20 us. After the supply first comes up with PD high, allow the power-on settling time of the table before the first wake.
+Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, the input is held by the input device at the hold current (0.3 to 0.4 V above its active level), and the replica of the feedback MOSFET stays biased from the always-on reference. Drive PD low at t0 and RST low at t0 + 5 us. The bias starts within 2 us, the filtered bias lines of the amplifier settle while RST is high, a reset gate holds the first shaper stage at its baseline while PD or RST is high, and the output of the charge amplifier then walks down to its working level as the leakage charges Cf. The copy delivers 20 times the input current throughout, so the shaper baseline is settled well before t0 + 20 us. Note that at the fast hot corner and 1 pA the output stays near the input level for milliseconds, where the amplifier gain is low, so the first pulses after a wake are about half their settled height (see the open rows). After the supply first comes up with PD high, allow the power-on settling time of the table before the first wake.
 
 ## Using the project
 
