@@ -6,7 +6,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import results_table  # noqa: E402
 
 
-def test_writes_one_line_per_figure(tmp_path):
+def test_writes_one_line_per_figure(tmp_path, monkeypatch):
+    monkeypatch.setenv("COMMIT", "abc1234")
     source = tmp_path / "values.csv"
     source.write_text("row,where,value,unit,netlist\n"
                       "enc,tt,116.09,e-,schematic\n"
@@ -14,8 +15,9 @@ def test_writes_one_line_per_figure(tmp_path):
     target = tmp_path / "results.md"
     assert results_table.main(["x", str(source), str(target)]) == 0
     text = target.read_text()
-    assert "| enc | tt | 116.1 | e- |" in text
-    assert "| enc | ff_hot | 158.6 | e- |" in text
+    assert "| enc | tt | 116.1 | e- | schematic |" in text
+    assert "| enc | ff_hot | 158.6 | e- | schematic |" in text
+    assert "at commit abc1234" in text
 
 
 def test_missing_file_fails(tmp_path):
