@@ -17,28 +17,30 @@ Mitpix is a SKY130 hard macro for one photon-counting channel of a hybrid X-ray 
 
 ## Results
 
-Every figure below is from the schematic netlists, taken before the core was drawn, by the sign-off run `signoff run signoff/mitpix.toml` (`make signoff`). The table of every corner and point of that run is in `doc/results.md`. A row marked open is listed, with its reason, in `signoff/pending`.
+Every figure below is from the sign-off runs `signoff run signoff/core.toml` and `signoff run signoff/mitpix.toml` (`make signoff`) at commit cfd9ea8. In both runs the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. The ENC row is judged on the extracted core by `signoff/core.toml` and again in the channel by `signoff/mitpix.toml`, with the same figures. Rows that the specification gives at tt alone say so and why. The table of every corner and point is in `doc/results.md`, and a row marked open is listed, with its reason, in `signoff/pending`. The whole of `make signoff` took 23 minutes on 8 cores.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| ENC at 1 us, 5 pA | at most 150 e- | 116 e- | 80 e- | 159 e- | open at ff_hot |
-| Peaking time | 0.9 to 1.1 us | 1.05 us | | | met |
-| Threshold, trim at mid-code | 0.48 to 0.52 fC | 0.498 fC | | | met |
+| ENC at 1 us, 5 pA (core configuration) | at most 150 e- | 66 e- | 54 e- | 77 e- | met (stretch row of 100 e- met too) |
+| Peaking time (tt only, the ENC row is defined at nominal peaking) | 0.9 to 1.1 us | 1.065 us |  |  | met |
+| Threshold, trim at mid-code (tt only, VTHR is set there and held) | 0.48 to 0.52 fC | 0.501 fC |  |  | met |
 | Hits from twenty 1 fC pulses | exactly 20 | 20 | 20 | 20 | met |
 | Hits from twenty 0.25 fC pulses | none | 0 | 0 | 0 | met |
-| Baseline shift, 1 to 60 pA | at most 5 mV | 2.55 mV | 2.94 mV | 2.23 mV | met |
-| Baseline 20 us after PD falls (worse of 1 and 60 pA) | at most 5 mV | 0.43 mV | 15.8 mV | 1.59 mV | open at ss_cold |
-| Active power | at most 0.6 mW | 0.380 mW | | | met |
-| Power-down current | at most 2 uA | 0.97 uA | | | met |
-| Charge amplifier phase margin (worse of RST low and high) | at least 60 deg | 68.9 | 77.0 | 83.3 | met |
-| First shaper stage phase margin | at least 60 deg | 73.3 | 80.0 | 66.9 | met |
-| Second shaper stage phase margin | at least 60 deg | 81.8 | 109.6 | 63.7 | met |
-| Bias start-up | at most 5 us | 0.73 us | 0.71 us | 0.74 us | met |
-| Charge amplifier open-loop gain | at least 60 dB | 63.8 dB | 61.7 dB | 63.9 dB | met |
-| Input minus amplifier output at 1 pA | at least 150 mV | 434 mV | 303 mV | 548 mV | met |
-| HIT edges during the wake | none | 0 | 1 | 0 | open at ss_cold |
-| Hits from twenty 1 fC pulses after the wake (worse of 1 and 60 pA) | exactly 20 | 20 | 10 | 9 | open at both extremes |
-| Power-on settling, PD high | (stated) | 135 us | 413 us | 52 us | met |
+| Baseline shift, 1 to 60 pA | at most 5 mV | 2.56 mV | 2.93 mV | 2.23 mV | met |
+| Baseline 20 us after PD falls (worse of 1 and 60 pA) | at most 5 mV | 0.50 mV | 0.43 mV | 1.18 mV | met |
+| Active power (tt only, as specified) | at most 0.6 mW | 0.369 mW |  |  | met |
+| Power-down current (tt only, as specified) | at most 2 uA | 0.90 uA |  |  | met |
+| Charge amplifier phase margin (worse of RST low and high) | at least 60 deg | 73.4 | 89.7 | 90.7 | met |
+| First shaper stage phase margin | at least 60 deg | 69.9 | 77.8 | 63.7 | met |
+| Second shaper stage phase margin | at least 60 deg | 81.9 | 109.5 | 64.0 | met |
+| Bias start-up | at most 5 us | 1.26 us | 1.81 us | 0.87 us | met |
+| Input minus amplifier output at 1 pA | at least 150 mV | 516 mV | 256 mV | 712 mV | met |
+| VBL minus amplifier output at 1 pA | at least 100 mV | 216 mV | 246 mV | 168 mV | met |
+| Amplifier open-loop gain, worst of 1 pA, 160 pA and reset level | at least 60 dB | 54.9 dB | 58.1 dB | 35.0 dB | open at every corner |
+| HIT edges during the wake (worse of 1 and 60 pA) | none | 0 | 0 | 0 | met |
+| Hits from twenty 1 fC pulses after the wake (worse of 1 and 60 pA) | exactly 20 | 20 | 20 | 20 | met |
+| Power-on settling, PD high | at most 4000 us | 150 us | 530 us | 53 us | met |
+| Hits under mismatch, 12 samples at tt (1 fC / 0.25 fC) | exactly 20 / none | 20 to 20 / 0 to 0 | | | met |
 
 The model, the trim bench and its dispersion rows, the trim logic and its flow and the datasheet are not built yet, and their rows are open.
 
@@ -47,7 +49,7 @@ The model, the trim bench and its dispersion rows, the trim logic and its flow a
 | Port | Kind | Function |
 |---|---|---|
 | IN | analog in | pixel bump; holes give a positive current into the amplifier |
-| TP | analog in | far plate of the 25.2 fF test capacitor; a positive step of Q/Cinj injects Q |
+| TP | analog in | far plate of the test capacitor (one 3.4 um MIM unit: 25.2 fF at tt, 29.6 fF at ss_cold, 21.2 fF at ff_hot); a positive step of Q/Cinj injects Q |
 | HIT | digital out | high while the shaped pulse is above threshold; low while PD or RST is high |
 | VTHR | analog in | global threshold, common to all channels (a gate input) |
 | VBL | analog in | global baseline reference, 0.9 V (a gate input) |
