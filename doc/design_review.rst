@@ -21,17 +21,17 @@ The plan of the channel was reviewed before any circuit was drawn, by reading it
      - Wake after a long power-down at 60 pA with the replica bias off: the Mf gate line needs milliseconds, the amplifier integrates to its floor and pulses are lost.
      - high
      - The replica, its pA reference and the level shift run from the always-on current in power-down.
-     - ``wake`` bench, project row ``wake_hits`` (exactly 20) at 1 and 60 pA. Met at tt (20 and 20). Missed at ss_cold (10 at 1 pA, 15 at 60 pA) and ff_hot (9, 15), listed in ``signoff/pending``. The cause is not the replica, which stays alive, but the amplifier headroom while the output sits at the input level (see the design notes).
+     - ``wake`` bench, project row ``wake_hits`` (exactly 20) at 1 and 60 pA. Met at tt (20 and 20). Missed at ss_cold (10 at 1 pA, 15 at 60 pA) and ff_hot (9, 15), listed in ``signoff/pending``. The cause is not the replica, which stays alive, but the amplifier headroom while the output sits at the input level (see the design notes). These figures are of the first cut; with the changed amplifier the row is met at every corner (cases 16 and 29).
    * - 3
      - RST falls at ff_hot: the channel charge of a minimum reset switch lands on Cf and is counted.
      - high
      - Half-size dummy on IN driven in antiphase; HIT held low while PD or RST is high.
-     - ``wake`` bench, project row ``false_hits`` (0) at 1 and 60 pA. Met at tt and ff_hot (0). Missed at ss_cold (1 at 1 and 60 pA), listed in ``signoff/pending``.
+     - ``wake`` bench, project row ``false_hits`` (0) at 1 and 60 pA. Met at tt and ff_hot (0). Missed at ss_cold (1 at 1 and 60 pA), listed in ``signoff/pending``. These figures are of the first cut; with the changed amplifier the row is met at every corner (case 17).
    * - 4
      - Bias noise mirrored 34 to 1 into the amplifier load reaches the output and the ENC exceeds 150 e-.
      - high
      - Load gate line filtered below 10 kHz and shorted in reset. The cascode lines proved to need the same filter (see the design notes).
-     - ``noise`` bench with the bias as transistors. 116 e- at tt, 80 e- at ss_cold, 159 e- at ff_hot (missed, listed in ``signoff/pending``). The bias share of the output noise is read from a ``.noise`` breakdown outside CI.
+     - ``noise`` bench with the bias as transistors. 116 e- at tt, 80 e- at ss_cold, 159 e- at ff_hot (missed, listed in ``signoff/pending``). The bias share of the output noise is read from a ``.noise`` breakdown outside CI. These figures are of the first cut; see case 15 for the changed amplifier (66, 54 and 77 e- on the extracted core).
    * - 5
      - Both shaper stages pass their offsets at unity gain; 7 % of channels end at a code limit and the dispersion after trim misses 100 e-.
      - medium
