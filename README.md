@@ -68,6 +68,8 @@ Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, 
 
 The project needs `signoff`, the project's sign-off command, together with ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
+CI (`.ci/run`) installs its packages, netlists the cells, runs the unit tests, prints `signoff/pending` and runs `make signoff`. On a clean clone with an empty HOME it took 21 minutes on 8 cores and ended SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/mitpix.toml`.
+
 Two commands set up and exercise a fresh checkout:
 
 ```
