@@ -97,3 +97,7 @@ The first wiring of the drawn core ran the RSTN spine beside the SWM spine and p
 ## MIM capacitors in the extraction
 
 Magic extracts a capacitance between the two plates of a cap_mim_m3_1 beside the device itself: 9.85 fF for a lone 10.2 x 10.2 um unit, about 5 % of its value. In `shaper1` this puts 12.7 fF between SH1 and SUM, most of it across Cs, and the twenty copy units put 43 fF between CSAOUT and SUM. On the extracted core the gain for 1 fC at tt falls from 24.2 to 23.1 mV and the peaking time rises from 1.081 to 1.107 us. Moving the output column of `shaper1` 2.5 um away from its SUM column took 0.9 fF off SH1 to SUM. The threshold at mid-code rises from 0.498 to 0.521 fC at the VTHR set on the schematic. In an earlier version of the wiring, removing the SH1 to SUM capacitance alone from the extracted netlist moved the peaking time from 1.108 to 1.078 us.
+
+## Operating point of one mismatch draw in the count bench
+
+In mismatch sample 5 at tt the operating point of the whole channel does not converge by Newton's method, gmin stepping or source stepping, and ngspice falls back to a transient operating point. The `.noise` run of the count bench then gives 124 uV rms at the comparator input instead of about 270 uV, so that sample's seeded input noise current is about half its proper size. Its hit counts (20 and 0) are still taken. Three attempts were made and not kept: a `.nodeset` on IN, the amplifier output and the Mf gate line; running the small-signal analyses before any reset of the deck (the first operating point fails the same way); and `itl1=1000` with 100 gmin and source steps, which switched ngspice to its older gmin stepping and made every sample fall back. The case is listed as `count_operating_point` in `signoff/pending`.
