@@ -19,28 +19,28 @@ Mitpix is a SKY130 hard macro for one photon-counting channel of a hybrid X-ray 
 
 Every figure below is from the sign-off runs `signoff run signoff/core.toml` and `signoff run signoff/mitpix.toml` (`make signoff`) at commit cfd9ea8. In both runs the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. The ENC row is judged on the extracted core by `signoff/core.toml` and again in the channel by `signoff/mitpix.toml`, with the same figures. Rows that the specification gives at tt alone say so and why. The table of every corner and point is in `doc/results.md`, and a row marked open is listed, with its reason, in `signoff/pending`. The whole of `make signoff` took 23 minutes on 8 cores.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| ENC at 1 us, 5 pA (core configuration) | at most 150 e- | 66 e- | 54 e- | 77 e- | met (stretch row of 100 e- met too) |
-| Peaking time (tt only, the ENC row is defined at nominal peaking) | 0.9 to 1.1 us | 1.065 us |  |  | met |
-| Threshold, trim at mid-code (tt only, VTHR is set there and held) | 0.48 to 0.52 fC | 0.501 fC |  |  | met |
-| Hits from twenty 1 fC pulses | exactly 20 | 20 | 20 | 20 | met |
-| Hits from twenty 0.25 fC pulses | none | 0 | 0 | 0 | met |
-| Baseline shift, 1 to 60 pA | at most 5 mV | 2.56 mV | 2.93 mV | 2.23 mV | met |
-| Baseline 20 us after PD falls (worse of 1 and 60 pA) | at most 5 mV | 0.50 mV | 0.43 mV | 1.18 mV | met |
-| Active power (tt only, as specified) | at most 0.6 mW | 0.369 mW |  |  | met |
-| Power-down current (tt only, as specified) | at most 2 uA | 0.90 uA |  |  | met |
-| Charge amplifier phase margin (worse of RST low and high) | at least 60 deg | 73.4 | 89.7 | 90.7 | met |
-| First shaper stage phase margin | at least 60 deg | 69.9 | 77.8 | 63.7 | met |
-| Second shaper stage phase margin | at least 60 deg | 81.9 | 109.5 | 64.0 | met |
-| Bias start-up | at most 5 us | 1.26 us | 1.81 us | 0.87 us | met |
-| Input minus amplifier output at 1 pA | at least 150 mV | 516 mV | 256 mV | 712 mV | met |
-| VBL minus amplifier output at 1 pA | at least 100 mV | 216 mV | 246 mV | 168 mV | met |
-| Amplifier open-loop gain, worst of 1 pA, 160 pA and reset level | at least 60 dB | 54.9 dB | 58.1 dB | 35.0 dB | open at every corner |
-| HIT edges during the wake (worse of 1 and 60 pA) | none | 0 | 0 | 0 | met |
-| Hits from twenty 1 fC pulses after the wake (worse of 1 and 60 pA) | exactly 20 | 20 | 20 | 20 | met |
-| Power-on settling, PD high | at most 4000 us | 150 us | 530 us | 53 us | met |
-| Hits under mismatch, 12 samples at tt (1 fC / 0.25 fC) | exactly 20 / none | 20 to 20 / 0 to 0 | | | met |
+| Row | Limit | tt | ss_cold | ff_hot | Run and netlist | Status |
+|---|---|---|---|---|---|---|
+| ENC at 1 us, 5 pA (core configuration) | at most 150 e- | 66 e- | 54 e- | 77 e- | `core.toml`, extracted core | met (stretch row of 100 e- met too) |
+| Peaking time (tt only, the ENC row is defined at nominal peaking) | 0.9 to 1.1 us | 1.065 us |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Threshold, trim at mid-code (tt only, VTHR is set there and held) | 0.48 to 0.52 fC | 0.501 fC |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Hits from twenty 1 fC pulses | exactly 20 | 20 | 20 | 20 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Hits from twenty 0.25 fC pulses | none | 0 | 0 | 0 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Baseline shift, 1 to 60 pA | at most 5 mV | 2.56 mV | 2.93 mV | 2.23 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Baseline 20 us after PD falls (worse of 1 and 60 pA) | at most 5 mV | 0.50 mV | 0.43 mV | 1.18 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Active power (tt only, as specified) | at most 0.6 mW | 0.369 mW |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Power-down current (tt only, as specified) | at most 2 uA | 0.90 uA |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Charge amplifier phase margin (worse of RST low and high) | at least 60 deg | 73.4 | 89.7 | 90.7 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| First shaper stage phase margin | at least 60 deg | 69.9 | 77.8 | 63.7 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Second shaper stage phase margin | at least 60 deg | 81.9 | 109.5 | 64.0 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Bias start-up | at most 5 us | 1.26 us | 1.81 us | 0.87 us | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Input minus amplifier output at 1 pA | at least 150 mV | 516 mV | 256 mV | 712 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
+| VBL minus amplifier output at 1 pA | at least 100 mV | 216 mV | 246 mV | 168 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Amplifier open-loop gain, worst of 1 pA, 160 pA and reset level | at least 60 dB | 54.9 dB | 58.1 dB | 35.0 dB | `mitpix.toml`, extracted core, other blocks schematic | open at every corner |
+| HIT edges during the wake (worse of 1 and 60 pA) | none | 0 | 0 | 0 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Hits from twenty 1 fC pulses after the wake (worse of 1 and 60 pA) | exactly 20 | 20 | 20 | 20 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Power-on settling, PD high | at most 4000 us | 150 us | 530 us | 53 us | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Hits under mismatch, 12 samples at tt (1 fC / 0.25 fC) | exactly 20 / none | 20 to 20 / 0 to 0 | | | `mitpix.toml`, extracted core, other blocks schematic | met |
 
 The model, the trim bench and its dispersion rows, the trim logic and its flow and the datasheet are not built yet, and their rows are open.
 
