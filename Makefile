@@ -105,7 +105,14 @@ CROSSINGS := ff_low_hot_rc_low,ff_low_hot_rc_high,ss_low_cold_rc_low
 crossings: netlist
 	signoff sim -j 2 benches/crossings.toml noise stability startup baseline threshold --corner $(CROSSINGS)
 
-trim datasheet:
+# Trim search logic against the model in Icarus. Until the trim bench
+# writes model/data, the model reads the hand-written inputs of tests/cases.
+TRIM_PARAMS ?= tests/cases/params_tt.json
+TRIM_CHANNELS ?= tests/cases/channels_tt.csv
+trim: $(VENV)/stamp
+	MODEL_PARAMS=$(TRIM_PARAMS) MODEL_CHANNELS=$(TRIM_CHANNELS) $(VENV)/bin/python rtl/run_trim.py --strict
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
