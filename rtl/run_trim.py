@@ -76,10 +76,11 @@ def main():
     print(f"run_trim: building rtl/trim_search.sv in {build_dir}", flush=True)
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[ROOT / "rtl" / "trim_search.sv"], hdl_toplevel="trim_search",
+        runner.build(sources=[ROOT / "rtl" / "trim_search.sv", ROOT / "rtl" / "trim_search_bench.sv"],
+                     hdl_toplevel="trim_search_bench",
                      build_dir=build_dir, timescale=("1ns", "1ps"), always=True)
         print("run_trim: running the testbench", flush=True)
-        results = runner.test(hdl_toplevel="trim_search", test_module="test_trim_search",
+        results = runner.test(hdl_toplevel="trim_search_bench", test_module="test_trim_search",
                               build_dir=build_dir, test_dir=build_dir, seed=1,
                               extra_env={"TRIM_SUMMARY": str(summary)})
     except SystemExit as error:
@@ -104,6 +105,9 @@ def main():
             print(f"run_trim: {name} made no check", flush=True)
             failures += 1
         failures += record["failed"]
+        if cases[name] and not record["failed"] and not record["unknown_outputs"]:
+            print(f"run_trim: {name} failed after its checks", flush=True)
+            failures += 1
         print(f"run_trim: {name}: {record['checks']} checks, {record['failed']} failed", flush=True)
     if RESET_TEST not in records:
         print(f"failures = {failures}", flush=True)

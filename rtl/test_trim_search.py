@@ -4,7 +4,6 @@ import os
 import random
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, with_timeout
 from cocotb.utils import get_sim_time
 
@@ -78,7 +77,7 @@ def shifted(levels, offset_mv):
 
 
 async def start_clock(dut):
-    Clock(dut.clk, CLOCK_NS, unit="ns").start(start_high=False)
+    dut.clock_run.value = 1
     await FallingEdge(dut.clk)
 
 
@@ -156,8 +155,8 @@ async def run_search(dut, checks, levels, params, rng, width_us=None, stray_star
                 await Timer((period - period // 2 - 2) * CLOCK_NS, unit="ns")
 
             # Read the count after the window has closed
-            checks.expect(int(dut.hits.value) == hits,
-                          f"logic counted {int(dut.hits.value)} hits of {hits} at code {code} after pulse {pulse}")
+            checks.expect(int(dut.dut.hits.value) == hits,
+                          f"logic counted {int(dut.dut.hits.value)} hits of {hits} at code {code} after pulse {pulse}")
         counts.append(hits)
 
     # Final code
@@ -196,7 +195,6 @@ async def reset_outputs(dut):
     checks = Checks(dut, "reset_outputs")
 
     # Hold reset before any clock edge
-    dut.clk.value = 0
     dut.rst_n.value = 0
     dut.start.value = 0
     dut.hit.value = 0
