@@ -94,28 +94,28 @@ def main():
     missing = [name for name in TESTS if name not in cases]
     if missing:
         fail(f"test cases {missing} did not run")
-    failures = 0
+    failed_checks = 0
     for name in TESTS:
         record = records.get(name)
         if record is None:
             print(f"run_trim: {name} stopped before its end", flush=True)
-            failures += 1
+            failed_checks += 1
             continue
         if record["checks"] == 0:
             print(f"run_trim: {name} made no check", flush=True)
-            failures += 1
-        failures += record["failed"]
+            failed_checks += 1
+        failed_checks += record["failed"]
         if cases[name] and not record["failed"] and not record["unknown_outputs"]:
             print(f"run_trim: {name} failed after its checks", flush=True)
-            failures += 1
+            failed_checks += 1
         print(f"run_trim: {name}: {record['checks']} checks, {record['failed']} failed", flush=True)
     if RESET_TEST not in records:
-        print(f"failures = {failures}", flush=True)
+        print(f"failures = {failed_checks}", flush=True)
         fail(f"{RESET_TEST} did not finish, so its unknown outputs are not known")
 
-    print(f"failures = {failures}")
+    print(f"failures = {failed_checks}")
     print(f"unknown_outputs = {records[RESET_TEST]['unknown_outputs']}")
-    if args.strict and (failures or records[RESET_TEST]["unknown_outputs"]):
+    if args.strict and (failed_checks or records[RESET_TEST]["unknown_outputs"]):
         sys.exit(1)
 
 

@@ -24,7 +24,7 @@ class Checks:
         self.test = test
         self.count = 0
         self.failed = 0
-        self.unknown_outputs = 0
+        self.unknown = 0
 
     def expect(self, condition, message):
         self.count += 1
@@ -37,12 +37,12 @@ class Checks:
         path = os.environ.get("TRIM_SUMMARY")
         if path:
             record = {"test": self.test, "checks": self.count, "failed": self.failed,
-                      "unknown_outputs": self.unknown_outputs}
+                      "unknown_outputs": self.unknown}
             with open(path, "a") as handle:
                 handle.write(json.dumps(record) + "\n")
         self.log.info("%s: %d checks, %d failed, %d unknown outputs",
-                      self.test, self.count, self.failed, self.unknown_outputs)
-        assert self.failed == 0 and self.unknown_outputs == 0, f"{self.test} failed"
+                      self.test, self.count, self.failed, self.unknown)
+        assert self.failed == 0 and self.unknown == 0, f"{self.test} failed"
 
 
 def known(handle):
@@ -53,7 +53,7 @@ def check_known(dut, checks, when):
     for name in OUTPUTS:
         handle = getattr(dut, name)
         if not known(handle):
-            checks.unknown_outputs += 1
+            checks.unknown += 1
             checks.log.error("%s is %s %s", name, handle.value, when)
 
 
@@ -131,7 +131,13 @@ async def run_search(dut, checks, levels, params, rng, width_us=None, stray_star
                 checks.expect(code == trials[-1], f"trim moved from {trials[-1]} to {code} within step {step}")
             checks.expect(int(dut.busy.value) == 1, f"busy low at step {step} pulse {pulse}")
 
-            timing = hit.test_pulse_hit(code, levels, params, rng)
+            # A code whose release level lies below the baseline fails the
+            # search, and the step goes on without HIT so that the others run
+            try:
+                timing = hit.test_pulse_hit(code, levels, params, rng)
+            except ValueError as error:
+                checks.expect(False, f"code {code}: {error}")
+                timing = None
             if timing is not None:
                 rise_us, model_width_us = timing
                 width_ns = 1000 * (width_us if width_us is not None else model_width_us)
