@@ -71,8 +71,17 @@ def main():
             os.environ[name] = str(Path(os.environ[name]).resolve())
             print(f"run_trim: {name} {os.environ[name]}", flush=True)
 
-    # Build and run in Icarus; the runner hands its own path to the simulator
+    # Refuse missing or garbled model inputs before simulating
     sys.path[:0] = [str(ROOT), str(ROOT / "rtl")]
+    from model import hit
+    try:
+        params = hit.read_params()
+        channels = hit.read_channels()
+    except (OSError, ValueError, KeyError) as error:
+        fail(f"model inputs: {error}")
+    print(f"run_trim: {len(channels)} channels, parameters from {params['source']}", flush=True)
+
+    # Build and run in Icarus; the runner hands its own path to the simulator
     print(f"run_trim: building rtl/trim_search.sv in {build_dir}", flush=True)
     runner = get_runner("icarus")
     try:
@@ -85,7 +94,7 @@ def main():
                               extra_env={"TRIM_SUMMARY": str(summary)})
     except SystemExit as error:
         fail(f"the simulation exited with status {error.code}")
-    except Exception as error:  # noqa: BLE001
+    except Exception as error:
         fail(f"the simulation could not run: {error}")
 
     # Count failures from the checks and the test cases
