@@ -71,8 +71,10 @@ def main():
             os.environ[name] = str(Path(os.environ[name]).resolve())
             print(f"run_trim: {name} {os.environ[name]}", flush=True)
 
-    # Refuse missing or garbled model inputs before simulating
+    # Put the project first on the path, which the runner hands to the simulator
     sys.path[:0] = [str(ROOT), str(ROOT / "rtl")]
+
+    # Refuse missing or garbled model inputs before simulating
     from model import hit
     try:
         params = hit.read_params()
@@ -81,7 +83,7 @@ def main():
         fail(f"model inputs: {error}")
     print(f"run_trim: {len(channels)} channels, parameters from {params['source']}", flush=True)
 
-    # Build and run in Icarus; the runner hands its own path to the simulator
+    # Build and run in Icarus
     print(f"run_trim: building rtl/trim_search.sv in {build_dir}", flush=True)
     runner = get_runner("icarus")
     try:

@@ -212,8 +212,11 @@ async def reset_outputs(dut):
     await start_clock(dut)
     dut.hit.value = 1
     dut.start.value = 1
-    for _ in range(3):
+    await RisingEdge(dut.clk)
+    first_edge = get_sim_time("ns")
+    for _ in range(2):
         await RisingEdge(dut.clk)
+    checks.expect(get_sim_time("ns") - first_edge == 2 * CLOCK_NS, "clock period is not 50 ns")
     await ReadOnly()
     check_known(dut, checks, "in reset after three clock edges")
     check_idle(dut, checks, "in reset after three clock edges")
