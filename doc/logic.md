@@ -95,6 +95,6 @@ The same testbench is the `logic` command bench of `signoff/mitpix.toml`, which 
 signoff sim -j 2 signoff/mitpix.toml logic --corner tt
 ```
 
-It runs once, since no process corner bears on it, and took 8 to 12 s on this machine. The bench exits non-zero, with no figure, when cocotb or Icarus cannot run, the model's inputs are missing or garbled, or the reset test does not finish. It needs the environment that `make check` or `make trim` makes.
+It runs once, since no process corner bears on it, and took 8 to 12 s on this machine. The bench exits non-zero, so both rows fail, when cocotb or Icarus cannot run, the model's inputs are missing or garbled, or the reset test does not finish. It needs the environment that `make check` or `make trim` makes.
 
 The planted fault `tests/faults/trim_keeps_wrong_half.patch` inverts the decision, so that the search clears the bit when most pulses hit. With it applied the bench reports 498 failures and `logic_bench` fails.
