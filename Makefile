@@ -110,3 +110,8 @@ trim datasheet:
 
 clean:
 	rm -rf build spec
+
+# Trim search logic through the stock ORFS flow, with its figures
+.PHONY: flow
+flow:
+	flow/run.sh
