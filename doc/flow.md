@@ -54,7 +54,7 @@ HIT is asynchronous to the clock and only clocks the hit flag. The flag reaches 
 
 ## Corners
 
-The kit's Liberty views do not include the supply and temperature of the specification's corners (ss at 1.7 V and -40 C, ff at 1.9 V and 70 C), so the nearest views beyond them are used.
+The kit's Liberty views do not include the supplies of the specification's corners (ss at 1.7 V and -40 C, ff at 1.9 V and 70 C), so views just outside those supplies are used.
 
 | Corner | Liberty view | Process | Supply | Temperature |
 |---|---|---|---|---|
