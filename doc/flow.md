@@ -6,7 +6,7 @@ The trim search logic (`rtl/trim_search.sv`) is placed and routed on sky130hd by
 
 ## Running the flow
 
-You run the flow with `make flow` (or `flow/run.sh`), which takes under two minutes on 2 cores. The flow bench `signoff sim -j 2 signoff/mitpix.toml flow --corner tt` calls the same script. It prints exactly three figures:
+You run the flow with `make flow` (or `flow/run.sh`), which takes about two minutes on 2 cores. The flow bench `signoff sim -j 2 signoff/mitpix.toml flow --corner tt` calls the same script. It prints exactly three figures:
 
 ```
 route_violations = 0
@@ -65,7 +65,7 @@ Note that sky130hd shows temperature inversion. Gates are faster hot at ff, whil
 
 ## Results
 
-The last run was `make flow` at commit e3ba4f5, with `rtl/trim_search.sv` from commit a76b00b, on 2 cores. It took 1 minute 41 s in all, 100 s of it in the flow itself. The flow bench gave the same figures in 1 minute 34 s.
+The last run was `make flow` at commit e9ae140, with `rtl/trim_search.sv` from commit a76b00b, on 2 cores. It took 1 minute 55 s, nearly all of it in the flow itself, and the flow bench took as long with the same figures. Two earlier runs of the same design took 1 minute 34 s and 1 minute 41 s, with less other work on the machine.
 
 | Figure | slow | fast | Worst |
 |---|---|---|---|
