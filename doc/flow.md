@@ -65,7 +65,7 @@ Note that sky130hd shows temperature inversion. Gates are faster hot at ff, whil
 
 ## Results
 
-The last run was `make flow` at commit e9ae140, with `rtl/trim_search.sv` from commit a76b00b, on 2 cores. It took 1 minute 55 s, nearly all of it in the flow itself, and the flow bench took as long with the same figures. Two earlier runs of the same design took 1 minute 34 s and 1 minute 41 s, with less other work on the machine.
+The last run was `make flow` at commit e9ae140, with `rtl/trim_search.sv` from commit a76b00b, on 2 cores. It took 1 minute 55 s, nearly all of it in the flow itself, and the flow bench took as long with the same figures. Two earlier runs of the same design took 1 minute 34 s and 1 minute 41 s.
 
 | Figure | slow | fast | Worst |
 |---|---|---|---|
