@@ -117,3 +117,8 @@ datasheet:
 
 clean:
 	rm -rf build spec
+
+# Trim search logic through the stock ORFS flow, with its figures
+.PHONY: flow
+flow:
+	flow/run.sh
