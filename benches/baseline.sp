@@ -29,5 +29,19 @@ let shift_mv = abs(baseline_60p - baseline_1p)*1000
 let csa_headroom_mv = $csa_headroom_mv
 let copy_headroom_mv = $copy_headroom_mv
 print baseline_1p baseline_60p shift_mv csa_headroom_mv copy_headroom_mv
+
+* Write the baseline against leakage, with three points between the two of
+* the row. The extra operating points come after the print, so the printed
+* figures keep their own.
+set level_60p = "$&baseline_60p"
+echo "1p $&baseline_1p" > baseline.data
+foreach leak 3p 10p 30p
+  alterparam ileak = $leak
+  reset
+  op
+  let level = v(xdut.sh2)
+  echo "$leak $&level" >> baseline.data
+end
+echo "60p $level_60p" >> baseline.data
 .endc
 .end

@@ -57,5 +57,8 @@ let enc_e = output_rms/(peak - baseline)*6241.5
 let collected_pct = (csa_before - csa_after)*$cinj_value/1e-15*100
 print output_rms gain_mv peaking_us enc_e collected_pct
 print gain_mv >> noise_devices.txt
+
+* write the shaped pulse for the datasheet
+wrdata pulse.data v(xdut.sh2)
 .endc
 .end

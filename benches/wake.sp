@@ -56,7 +56,7 @@ set settled = "$&baseline"
 * wake sequence
 alterparam asleep = 1
 reset
-save v(hit) v(vdd) v(xdut.sh2)
+save v(hit) v(vdd) v(xdut.sh2) v(pd) v(rst)
 tran 10n 335u 0 50n
 meas tran supply find v(vdd) at=50u
 meas tran baseline_20us find v(xdut.sh2) at=120u
@@ -65,5 +65,19 @@ let settle_error_mv = abs(baseline_20us - settled)*1000
 
 print settled baseline_20us settle_error_mv
 wrdata hit.data v(hit)
+
+* Write PD, RST, the shaper output and HIT from 90 us on, resampled to
+* 0.1 us, because the raw steps would make a file of over a megabyte
+set wake_plot = $curplot
+setplot new
+let time = 90u + vector(2451)*0.1u
+setscale time
+let pd = interpolate({$wake_plot}.v(pd))
+let rst = interpolate({$wake_plot}.v(rst))
+let sh2 = interpolate({$wake_plot}.v(xdut.sh2))
+let hit = interpolate({$wake_plot}.v(hit))
+set wr_singlescale
+set wr_vecnames
+wrdata wake.data pd rst sh2 hit
 .endc
 .end
