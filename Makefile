@@ -41,6 +41,8 @@ signoff: netlist layout-gds
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff: $$config"; \
+	    mkdir -p build/signoff; \
+	    git describe --always --dirty > build/signoff/$$(basename $$config .toml).commit || exit 1; \
 	    signoff run $$config || exit 1; \
 	done
 
@@ -105,8 +107,12 @@ CROSSINGS := ff_low_hot_rc_low,ff_low_hot_rc_high,ss_low_cold_rc_low
 crossings: netlist
 	signoff sim -j 2 benches/crossings.toml noise stability startup baseline threshold --corner $(CROSSINGS)
 
-trim datasheet:
+trim:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# Datasheet and its plots from the last sign-off run
+datasheet: $(VENV)/stamp
+	$(VENV)/bin/python tools/datasheet.py
 
 clean:
 	rm -rf build spec

@@ -389,12 +389,19 @@ def sheet_args(tmp_path, runs=None):
             "--figures", str(tmp_path / "doc" / "datasheet")]
 
 
+@pytest.fixture(scope="module")
+def written_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sheet")
+    (folder / "doc").mkdir()
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("COMMIT", "HEAD")
+        assert datasheet.main(sheet_args(folder)) == 0
+    return folder
+
+
 @pytest.fixture
-def written(tmp_path, monkeypatch):
-    monkeypatch.setenv("COMMIT", "HEAD")
-    (tmp_path / "doc").mkdir()
-    assert datasheet.main(sheet_args(tmp_path)) == 0
-    return (tmp_path / "doc" / "datasheet.md").read_text()
+def written(written_folder):
+    return (written_folder / "doc" / "datasheet.md").read_text()
 
 
 def test_sheet_says_how_it_is_made(written):
@@ -447,8 +454,8 @@ def test_sheet_trim_model_wake_and_baseline(written):
     assert "transient fallback" in written
 
 
-def test_sheet_plots_are_small(written, tmp_path):
-    folder = tmp_path / "doc" / "datasheet"
+def test_sheet_plots_are_small(written_folder):
+    folder = written_folder / "doc" / "datasheet"
     names = sorted(path.name for path in folder.iterdir())
     assert names == ["baseline.png", "dac_transfer.png", "dispersion.png", "model.png",
                      "pulse.png", "wake.png"]
