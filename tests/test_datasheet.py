@@ -447,7 +447,7 @@ def test_sheet_trim_model_wake_and_baseline(written):
     assert "| Before trim, code 32 | 3000 | 141.4 |" in written
     assert "one LSB is 0.250 mV at tt (65 e-)" in written
     assert "| 15 to 16 | 1.400 |" in written
-    assert "| tt | 24.50 | 23.94 | +2.34 | within 5 % |" in written
+    assert "| tt | 24.50 | 23.94 | +2.34 | at most 5 % |" in written
     assert "RST falls 5.00 us after PD" in written
     assert "first HIT rises 40.5 us after PD" in written
     assert "| tt | 0.9000 | 2.50 |" in written
@@ -486,6 +486,7 @@ def test_sheet_with_a_missing_file_fails(tmp_path, monkeypatch, capsys, missing)
     assert datasheet.main(sheet_args(tmp_path, str(runs))) == 1
     assert os.path.basename(missing) in capsys.readouterr().err
     assert not (tmp_path / "doc" / "datasheet.md").exists()
+    assert not (tmp_path / "doc" / "datasheet.new").exists()
 
 
 def test_sheet_with_a_wrong_pulse_fails(tmp_path, monkeypatch, capsys):

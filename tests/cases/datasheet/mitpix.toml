@@ -74,3 +74,13 @@ about = "twenty 1 fC pulses in every mismatch sample"
 name = "model_agreement"
 figure = "model.peak_error_pct"
 about = "model peak against the transistors"
+
+[[spec]]
+name = "dispersion_after_trim"
+figure = "trim.after_e"
+about = "threshold spread after trim"
+
+[[spec]]
+name = "dispersion_after_trim_stretch"
+figure = "trim.after_e"
+about = "threshold spread after trim, stretch goal"

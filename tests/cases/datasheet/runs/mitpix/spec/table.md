@@ -17,3 +17,5 @@ Hand-written test input for tests/test_datasheet.py.
 | power-on settling | at most 4000 | | us | | | | met on the schematic |
 | twenty 1 fC pulses in every mismatch sample | at least 20, at most 20 | |  | | | | missed on the schematic |
 | model peak against the transistors | at most 5 | | % | | | | not measured |
+| threshold spread after trim | at most 100 | | e- | | | | not measured |
+| threshold spread after trim, stretch goal | at most 60 | | e- | | | | not measured (stretch) |
