@@ -532,3 +532,14 @@ def test_sheet_with_an_unequal_test_capacitance_fails(tmp_path, monkeypatch, cap
     log.write_text(log.read_text().replace("cinj_ff = 2.5000000000e+01", "cinj_ff = 2.9600000000e+01"))
     assert datasheet.main(sheet_args(tmp_path, str(runs))) == 1
     assert "test capacitance" in capsys.readouterr().err
+
+
+def test_sheet_names_the_commit_recorded_by_make_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("COMMIT", raising=False)
+    runs = copy_runs(tmp_path)
+    (runs / "mitpix.commit").write_text("HEAD\n")
+    (runs / "core.commit").write_text("HEAD~0\n")
+    assert datasheet.main(sheet_args(tmp_path, str(runs))) == 0
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert "core.toml` | PASS | HEAD~0 |" in text
+    assert "mitpix.toml` | FAIL | HEAD |" in text
