@@ -41,6 +41,8 @@ signoff: netlist layout-gds
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff: $$config"; \
+	    mkdir -p build/signoff; \
+	    git describe --always --dirty > build/signoff/$$(basename $$config .toml).commit || exit 1; \
 	    signoff run $$config || exit 1; \
 	done
 
@@ -105,15 +107,15 @@ CROSSINGS := ff_low_hot_rc_low,ff_low_hot_rc_high,ss_low_cold_rc_low
 crossings: netlist
 	signoff sim -j 2 benches/crossings.toml noise stability startup baseline threshold --corner $(CROSSINGS)
 
-# Trim search logic against the model in Icarus. Until the trim bench
-# writes model/data, the model reads the hand-written inputs of tests/cases.
-TRIM_PARAMS ?= tests/cases/params_tt.json
-TRIM_CHANNELS ?= tests/cases/channels_tt.csv
+# Trim search logic against the model in Icarus
+TRIM_PARAMS ?= model/data/params_tt.json
+TRIM_CHANNELS ?= model/data/channels_tt.csv
 trim: $(VENV)/stamp
 	MODEL_PARAMS=$(TRIM_PARAMS) MODEL_CHANNELS=$(TRIM_CHANNELS) $(VENV)/bin/python rtl/run_trim.py --strict
 
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# Datasheet and its plots from the last sign-off run
+datasheet: $(VENV)/stamp
+	$(VENV)/bin/python tools/datasheet.py
 
 clean:
 	rm -rf build spec
