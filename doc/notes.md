@@ -101,3 +101,24 @@ Magic extracts a capacitance between the two plates of a cap_mim_m3_1 beside the
 ## Operating point of one mismatch draw in the count bench
 
 In mismatch sample 5 at tt the operating point of the whole channel does not converge by Newton's method, gmin stepping or source stepping, and ngspice falls back to a transient operating point. The `.noise` run of the count bench then gives 124 uV rms at the comparator input instead of about 270 uV, so that sample's seeded input noise current is about half its proper size. Its hit counts (20 and 0) are still taken. Three attempts were made and not kept: a `.nodeset` on IN, the amplifier output and the Mf gate line; running the small-signal analyses before any reset of the deck (the first operating point fails the same way); and `itl1=1000` with 100 gmin and source steps, which switched ngspice to its older gmin stepping and made every sample fall back. The case is listed as `count_operating_point` in `signoff/pending`.
+
+## Test charge on the extracted core
+
+The charge benches took the test capacitance from a spare unit of the kit's MIM device in the bench (25.20 fF at tt). On the extracted core the test capacitor carries, besides the device, the plate-to-plate capacitance that Magic extracts, so TP put 26.99 fF times its step into IN at tt (31.42 fF at ss_cold and 23.03 fF at ff_hot against 29.63 and 21.25 fF). This was found when the model fell 7 % short of the whole-channel pulse. Every "1 fC" pulse was then 1.071 fC, the ENC was 7 % low and the threshold at mid-code was 0.536 fC where 0.501 fC was printed. Each charge bench now reads the test capacitance of the channel itself, as the ratio at 100 kHz of the response at the comparator input to TP and to a current into IN, and the global threshold VTHR moved from 0.9144 V to 0.91359 V, which gives 0.498 fC at tt. Cf and its copies are the same units and carry the same extra capacitance, so the gain per fC of the extracted channel is 7 % lower than on the schematic.
+
+## Trim transfer from ramps, not from `.dc`
+
+With the simulator settings of the sign-off (`ngbehavior=hsa`), every point of a `.dc` sweep of the whole channel needs gmin stepping, about 2 s a point, where without them only the first three points do. One sweep per trim code with 0.1 mV points would cost about an hour a sample. The trim bench therefore takes each trip level from a falling ramp of VTHR in one transient per sample, which keeps the comparator state as a `.dc` sweep would. Two effects were found:
+
+- The ramp rate moves the trip by the comparator delay: 0.32 mV at 2 mV/us, 0.14 mV at 1 mV/us and about 0.03 mV at 0.25 mV/us, the same for every code within 0.02 mV once the time step is small enough. With a 300 ns step at 1 mV/us (0.3 mV a step) the shift varied by 0.07 mV from code to code, so the bench uses 0.25 mV/us with a 400 ns step (0.1 mV a step).
+- Each step of VTHR couples about 0.3 mV into the shaper output for a microsecond. The baseline is read before the first step.
+
+VTHR rides on the shaper output, so the window of each code covers only the comparator offset and the DAC (plus or minus 5 mV around the level that a nominal LSB of 0.253 mV predicts). A trip outside it is measured again over plus or minus 24 mV, which 14 % of the samples needed with plus or minus 3.5 mV. One sample takes 19 to 40 s.
+
+## Model fit
+
+A second-order fit of each stage left the model 12 % above the transistors, and fits of order three over 30 kHz to 20 MHz gave poles in the right half-plane at some corners. Each stage is now fitted by Sanathanan and Koerner's iteration at orders 2 to 5 over 10 kHz to 10 MHz, and the stable fit of least relative residual is kept (order 4 at tt, residual 1.8 % and 2.7 %). The model then fell 7 % short, which was the test charge of the previous note.
+
+## Pulse threshold against the DC trip level
+
+The transistor threshold at mid-code came out 19 to 42 e- (0.2 to 0.6 LSB) above the model's threshold from the DC trip level, in three mismatch samples. A 1 us shaped pulse needs about 0.14 mV of overdrive beyond the slow-ramp trip level of the comparator (its dynamic offset, from a bisection of pulse heights on the comparator block). With it added, the model and the transistors agree within 0.07 to 0.28 LSB. The search of the 200 samples leaves it out, since it moves every channel alike.
