@@ -287,9 +287,16 @@ async def search_code_limits(dut):
     levels = channels[0]["levels"]
     full_scale = dac.level(63, levels) - levels[0]
 
-    # Shift the transfer five noise sigmas past either end of the range
+    # Shift the transfer five noise sigmas past either end of the range. The
+    # trim range can exceed the test pulse, so the channel below the range is
+    # also compressed toward code 63 until its code 0 clears the hysteresis,
+    # or it would sit on its own baseline and never release HIT.
     high = shifted(levels, amplitude - dac.level(1, levels) + 5 * params["noise_mv"] + params["dynamic_offset_mv"])
-    low = shifted(levels, amplitude - dac.level(63, levels) - 5 * params["noise_mv"] - params["dynamic_offset_mv"])
+    top = amplitude - 5 * params["noise_mv"] - params["dynamic_offset_mv"]
+    floor = params["hysteresis_mv"] + 5 * params["noise_mv"]
+    span = dac.level(63, levels) - levels[0]
+    scale = min(1.0, (top - floor) / span)
+    low = {code: top - scale * (dac.level(63, levels) - level) for code, level in levels.items()}
     cases = [({"sample": "above the range", "levels": high}, 0), ({"sample": "below the range", "levels": low}, 63)]
     dut._log.info("full scale of the trim %.2f mV", full_scale)
     for channel, expected in cases:

@@ -122,3 +122,7 @@ A second-order fit of each stage left the model 12 % above the transistors, and 
 ## Pulse threshold against the DC trip level
 
 The transistor threshold at mid-code came out 19 to 42 e- (0.2 to 0.6 LSB) above the model's threshold from the DC trip level, in three mismatch samples. A 1 us shaped pulse needs about 0.14 mV of overdrive beyond the slow-ramp trip level of the comparator (its dynamic offset, from a bisection of pulse heights on the comparator block). With it added, the model and the transistors agree within 0.07 to 0.28 LSB. The search of the 200 samples leaves it out, since it moves every channel alike.
+
+## Code-limit case of the logic testbench
+
+With the channels of the trim bench the case "below the range" of the logic testbench failed 193 of its checks: the transfer was shifted until code 63 lay five noise sigmas below the test pulse, and since the trim range of a channel (19 mV in mismatch sample 1) exceeds the test pulse (11 mV), codes near mid-scale then sat within the hysteresis of the baseline, where the model can never release HIT. The case now also compresses the transfer toward code 63 until code 0 clears the hysteresis by five noise sigmas, so it still ends at code 63 and every HIT pulse releases. Note that the same range means a channel trimmed near code 0 can sit close to its own baseline (see `trim_range_ff_hot` in `signoff/pending`).
