@@ -62,7 +62,6 @@ reset
 
 * output noise of the channel at the comparator input
 noise v(xdut.sh2) VTP dec 20 1k 100meg
-setplot noise2
 let output_rms = onoise_total
 set output_rms = "$&output_rms"
 

@@ -44,7 +44,6 @@ reset
 
 * integrated output noise at the comparator input, each device on its own
 noise v(xdut.sh2) VTP dec 20 100 100meg 1
-setplot noise2
 let output_rms = onoise_total
 set output_rms = "$&output_rms"
 print all > noise_devices.txt

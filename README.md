@@ -49,7 +49,7 @@ The model, the trim bench and its dispersion rows, the trim logic and its flow a
 | Port | Kind | Function |
 |---|---|---|
 | IN | analog in | pixel bump; holes give a positive current into the amplifier |
-| TP | analog in | far plate of the test capacitor (one 3.4 um MIM unit: 25.2 fF at tt, 29.6 fF at ss_cold, 21.2 fF at ff_hot); a positive step of Q/Cinj injects Q |
+| TP | analog in | far plate of the test capacitor (one 3.4 um MIM unit, 27.0 fF at tt, 31.4 fF at ss_cold and 23.0 fF at ff_hot on the extracted core); a positive step of Q/Cinj injects Q |
 | HIT | digital out | high while the shaped pulse is above threshold; low while PD or RST is high |
 | VTHR | analog in | global threshold, common to all channels (a gate input) |
 | VBL | analog in | global baseline reference, 0.9 V (a gate input) |
@@ -58,7 +58,7 @@ The model, the trim bench and its dispersion rows, the trim logic and its flow a
 | RST | digital in | keeps the reset switch closed after PD falls |
 | VDD, VSS | supply | 1.7 to 1.9 V |
 
-The benches set VTHR to 0.9144 V, which gives the 0.5 fC threshold at tt, and hold it at every corner.
+The benches set VTHR to 0.91359 V, which gives the 0.5 fC threshold at tt, and hold it at every corner. Each charge bench reads the test capacitance of the channel itself, as the ratio at 100 kHz of the response at the comparator input to TP and to a current into IN. On the extracted core it is 7 % larger than the kit's MIM unit alone (see the design notes), and the same holds for Cf and its copies.
 
 ## Wake sequence
 
@@ -89,8 +89,6 @@ Other targets:
 | `make mc SEED=1` | runs the threshold and count benches of the whole channel at tt with the mismatch of one seed, and prints the offset of shaper1, shaper2 and the comparator at the comparator input (see `doc/mismatch.md`) |
 | `make crossings` | runs the shortest bench of each block at the crossing corners, outside CI (see `doc/crossings.md`) |
 | `make noise-breakdown` | runs the noise bench on the schematics at tt, ss_cold and ff_hot and prints the ENC of each device group (input device, amplifier load, filtered bias lines, bias, Rs, leakage and the rest) |
-
-`make trim` and `make datasheet` are not built yet and stop with an error.
 
 ## Mismatch
 
