@@ -96,6 +96,53 @@ Other targets:
 
 The rows `hits_1fc_mismatch` and `hits_quarter_fc_mismatch` run the count bench at tt in 12 mismatch samples, and every sample must give exactly 20 and exactly 0 hits. One count run takes about 2.2 minutes of one core (58 CPU-minutes for the 26 runs of the 12 samples and the two runs without mismatch), so the 24 runs with mismatch add about 54 core-minutes, or about 7 minutes of wall time on 8 cores. With the 10 to 12 minutes of the rest of CI this comes to about 19 minutes, which leaves room below the 30 minutes for the trim bench.
 
+## Model
+
+The Python model in `model/` describes the channel by its equations, and every parameter comes from block runs that the model bench (`benches/fit_model.py`, command bench `model`) makes at the same corner through the netlists of the sign-off:
+
+| Part | File | Equation or rule | Block run |
+|---|---|---|---|
+| charge amplifier, copy and first shaper stage | `shaping.py` | transimpedance from IN to SH1 as gain / (1 + d1 s + d2 s^2 + ...), whose gain carries the collected fraction N Rs A Cf / (A Cf + Cin) | AC current into IN of the channel, response at SH1 |
+| second shaper stage | `shaping.py` | voltage gain of the same form | second stage alone, driven at its input and loaded by the comparator |
+| pulse at the comparator input | `shaping.py` | charge times the inverse Laplace transform of the product, from the poles and residues | (from the two fits) |
+| output noise | `shaping.py` | square root of the integral of S1 abs(H2)^2 + S2 over 100 Hz to 100 MHz | `.noise` of each stage |
+| baseline against leakage | `shaping.py` | change of the SH1 level between 1 and 60 pA times the DC gain of the second stage | operating points of the channel |
+| threshold at each code | `channel.py`, `dac.py` | VTHR minus the baseline minus the comparator trip offset; any code from the single bits by superposition | trim bench, per mismatch sample |
+| hit probability | `channel.py` | Gaussian: the test pulse height less the threshold and the dynamic offset, over the noise | (from the above) |
+| HIT width against overdrive | `hit.py` | rise where the shaped pulse passes the threshold, fall where it drops below the threshold less the hysteresis, each plus the comparator delay | comparator and DAC alone: slow ramps up and down, 10 mV steps, and a bisection of shaped pulse heights |
+| trim search | `search.py` | MSB first, a bit kept when more than half of the test pulses hit | (the logic's rule) |
+
+Each stage is fitted by Sanathanan and Koerner's iteration at orders 2 to 5 over 10 kHz to 10 MHz, keeping the stable fit of least relative residual. The bench compares the predicted peak for 1 fC with a whole-channel transient at the same corner, whose charge is the TP step times the channel's own test capacitance, and prints `peak_error_pct` (the row `model_agreement`, within 5 % at tt). It runs at every corner and prints its prediction there too. `tools/model_data.py` writes the model's parameters and the channel transfers at tt into `model/data/` for the logic testbench.
+
+## Trim bench
+
+The trim bench (`benches/trim.py`, command bench `trim`) runs at tt with 200 mismatch samples. In each sample one transient of the whole channel measures the comparator trip level at trim codes 32, 31, 16, 15, 8, 4, 2, 1 and 0, that is every single bit, code 0 and the carries 15 to 16 and 31 to 32. For each code VTHR is first lifted 40 mV above the shaper output so that HIT is low, the code changes there, and VTHR then falls at 0.25 mV/us through a window of plus or minus 5 mV around the level that a nominal LSB predicts. The trip level is VTHR less the shaper output where HIT first rises, so the comparator meets the ramp from its low state as it meets a pulse. A trip outside the window is measured again over plus or minus 24 mV, and a trip at the edge of either window fails the sample. A `.dc` sweep, which the plan called for, is not used: with the sign-off's simulator settings every point of it needs gmin stepping and forgets the comparator state (see the design notes). The same run gives the baseline, the channel's test capacitance, the gain of a test pulse and the output noise.
+
+The model then runs the search of the logic on the measured transfer, with 32 test pulses of 0.5 fC per bit, each a Bernoulli draw at the hit probability of the pulse gain and noise of the sample, from the sample's seed. It prints the threshold in electrons at mid-code (`before_e`) and at the final code (`after_e`), whose spread over the samples the rows `dispersion_after_trim` (100 e-) and its stretch row (60 e-) judge, and `at_code_limit`, which the project row `trim_code_limit` holds at 0 in every sample. The project row `dac_steps` holds the smallest rise per LSB over the single bits and the two carries at 0.5 LSB or more in the run without mismatch, and the planted fault `tests/faults/msb_steered_to_tb.patch` (the MSB switch wired to the wrong side of the comparator) makes that figure negative. The search of the 200 samples leaves out the comparator's dynamic offset, which moves every channel alike.
+
+The bench `trimcheck` runs the same measurement in three samples, adds the comparator's dynamic offset from a block run, and finds the mid-code threshold of the same sample with the threshold bench's pulse search on transistors (12 bisection steps, 0.0005 fC). The project row `trim_model_gap` holds the difference within half an LSB, which is the trim's own resolution.
+
+## Trim search logic
+
+The trim search logic (`rtl/trim_search.sv`) runs the six-bit binary search of the trim code on a 20 MHz clock. It sends 32 test pulses at each trial code and keeps a bit when more than half of them give a HIT. HIT sets a flag asynchronously, and the logic reads the flag through a two-flop synchronizer, so the 0.2 to 0.6 us pulses near the 50 % point are all counted. Each step starts with one period without a test pulse, so that the DAC settles at the new code, and a whole search takes 1.98 ms. `make trim` runs its cocotb testbench in Icarus against the Python model, which emits HIT with its modelled delay and width at a random clock phase for the channels of `model/data/channels_tt.csv`. It checks the logic's hit count after every test pulse and its final code against the model's own search on the same counts, HIT pulses of exactly 0.2 and 0.6 us, the code limits 0 and 63, back-to-back searches, and that no output is X or Z in reset. The same testbench is the `logic` command bench (rows `logic_bench` and `logic_reset`), and the planted fault `tests/faults/trim_keeps_wrong_half.patch` makes it fail. See `doc/logic.md`.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | logic clock, 10 MHz or more |
+| rst_n | in | 1 | reset, active low, asserted asynchronously and released on the second clock edge |
+| start | in | 1 | high for one clock to start a search, ignored while `busy` is high |
+| hit | in | 1 | comparator HIT, asynchronous to `clk` |
+| test_pulse | out | 1 | drives the test-pulse step generator, whose rising edge injects the test charge |
+| trim | out | 6 | trim code for TRIM[5:0], 32 after reset and at the start of a search |
+| busy | out | 1 | high while a search runs |
+| done | out | 1 | high from the end of a search until the next start |
+
+The logic is placed and routed on sky130hd by the stock OpenROAD flow scripts with `make flow`, which prints the detailed-route violations and the worst setup and hold slack over the slow and fast corners with a 5 % derate. The flow bench in `signoff/mitpix.toml` runs the same script, and `doc/flow.md` gives the configuration, corners and figures.
+
+## Datasheet
+
+`make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last sign-off run (`build/signoff/mitpix/` and `build/signoff/core/`), with `tools/datasheet.py` in the private Python environment of `make check`. `make signoff` records the commit of each run in `build/signoff/NAME.commit`, and the generator stops unless every project file that the run read matches that commit. It also stops when a file that a section needs is missing or garbled. Every figure is tagged extracted (the drawn core from its extraction, the other blocks from their schematics), schematic or model, and names its configuration, corners and commit. For it, the noise bench writes the 1 fC pulse (`pulse.data`), the baseline bench the shaper output at 1, 3, 10, 30 and 60 pA (`baseline.data`), and the wake bench PD, RST, the shaper output and HIT from 90 us at 0.1 us steps (`wake.data`).
+
 ## Drawn core
 
 The core (`csa` and `shaper1`) is drawn by one Magic Tcl script, `layout/core.tcl`. The PDK's device generators draw every device into a cell of its own, and the script places and wires these cells with plain paint, contacts and vias. `make layout` runs the script, which writes `build/layout/core.gds` with every block as a subcell and counts the DRC errors of each block with Magic's full rules, and then runs the core's own sign-off, `signoff run signoff/core.toml`. It fails if either finds a fault. `make layout-gds` runs the script alone and fails only when no GDS is written. The whole of `make layout` takes about 40 s, of which the script takes 3 s and the ENC runs most of the rest.
@@ -143,16 +190,19 @@ Each pair of series resistors is one serpentine of res_high_po_0p35 strips of th
 
 The netlist for LVS and extraction is `build/netlist/core.spice`, which `make netlist` writes from `design/core.spice` and the netlists of `csa` and `shaper1` without their estimated wire loads (every `Cw_` instance). The last `signoff run signoff/core.toml` gave no DRC error in Magic's full rules and in the KLayout deck, a unique LVS match, and an ENC of 65.4 e- at tt, 53.5 e- at ss_cold and 76.5 e- at ff_hot on the extracted core (limit 150 e-), against 65.3 e- at tt on the schematic. The planted fault `tests/faults/reset_dummy_on_swm.patch` moves the second contact of the reset switch dummy from IN to SWM, and LVS catches it.
 
-In `signoff/mitpix.toml` the core is listed with its layout in place of `csa` and `shaper1`, so every bench there simulates the extracted core. Note that Magic extracts a capacitance between the two plates of a MIM capacitor beside the device itself (9.85 fF for a lone 10.2 um cap_mim_m3_1). In `shaper1` this puts 12.7 fF between SH1 and SUM, most of it across Cs, which slows the first shaper stage, and the twenty copy capacitors give 43 fF between CSAOUT and SUM. On the extracted core the peaking time at tt is 1.107 us and the threshold at mid-code 0.521 fC, both just past their rows (1.1 us and 0.52 fC), against 1.081 us and 0.498 fC on the schematic (see the design notes). Per-device noise shares, which group devices by their schematic names, need a `--schematic` run (`make noise-breakdown`).
+In `signoff/mitpix.toml` the core is listed with its layout in place of `csa` and `shaper1`, so every bench there simulates the extracted core. Note that Magic extracts a capacitance between the two plates of a MIM capacitor beside the device itself (9.85 fF for a lone 10.2 um cap_mim_m3_1). In `shaper1` this puts 12.7 fF between SH1 and SUM, most of it across Cs, which slows the first shaper stage, and the twenty copy capacitors give 43 fF between CSAOUT and SUM. The shaper was retuned on the extracted core (see the design notes), and the figures of the results table are from it. Per-device noise shares, which group devices by their schematic names, need a `--schematic` run (`make noise-breakdown`).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `design/` | xschem leaf cells (`csa`, `shaper1`, `shaper2`, `comparator`, `trim_dac`, `bias`) and the SPICE levels above them (`core.spice`, `channel.spice`) |
-| `benches/` | ngspice decks, their shared environment `common.inc`, the waveform measurements `measure.py`, the noise grouping `noise_shares.py` and the crossing-corner configuration `crossings.toml` |
+| `benches/` | ngspice decks, their shared environment `common.inc` and `channel_env.inc`, the waveform measurements `measure.py` and `transfer.py`, the command benches `fit_model.py` (model) and `trim.py` (trim), the noise grouping `noise_shares.py` and the crossing-corner configuration `crossings.toml` |
 | `signoff/` | the locked limits, the project configuration and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `layout/` | the Magic Tcl script of the drawn core |
-| `tools/` | the netlister, the results table, the layout picture and the mismatch report `mismatch.py` |
-| `doc/` | design notes, the design review table, the results by corner, the mismatch and crossing-corner runs and the layout picture |
+| `tools/` | the netlister, the results table, the datasheet, the model data, the layout picture and the mismatch report `mismatch.py` |
+| `model/` | the Python model of the channel and its generated data at tt (`model/data/`) |
+| `rtl/` | the trim search logic, its cocotb testbench and runner |
+| `flow/` | the ORFS configuration of the trim search logic and its script |
+| `doc/` | the datasheet, design notes, the design review table, the results by corner, the mismatch and crossing-corner runs, the logic and flow notes and the layout picture |
