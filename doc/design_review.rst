@@ -36,12 +36,12 @@ The plan of the channel was reviewed before any circuit was drawn, by reading it
      - Both shaper stages pass their offsets at unity gain; 7 % of channels end at a code limit and the dispersion after trim misses 100 e-.
      - medium
      - Each of the three amplifiers is sized for about 1 mV rms offset (input pairs and loads of about 20 um2 or more).
-     - ``make mc`` prints the offset of each block at the comparator input (``doc/mismatch.md``). Ten seeds at tt gave 0.80 mV rms for shaper1, 1.23 mV for shaper2, 1.54 mV for the comparator and 2.82 mV for the sum, above the budget of 1 mV a block, so the trim range covers 2.8 sigma. The trim bench, which counts the samples at a code limit, is not built (listed in ``signoff/pending``).
+     - ``make mc`` prints the offset of each block at the comparator input (``doc/mismatch.md``). Ten seeds at tt gave 0.80 mV rms for shaper1, 1.23 mV for shaper2, 1.54 mV for the comparator and 2.82 mV for the sum, above the budget of 1 mV a block. The ``trim`` bench (200 samples at tt, ``signoff run signoff/mitpix.toml``) gave a spread of 522 e- before trim and 26 e- after it, with final codes from 12 to 52 and no sample at a code limit (project row ``trim_code_limit``).
    * - 6
      - Trim search with 0.2 to 0.6 us HIT pulses and a slow synchronizer misses hits and biases every decision.
      - medium
      - HIT sets a flag asynchronously, read through a two-flop synchronizer on a clock of 10 MHz or more.
-     - Not run yet: the trim logic is not built (listed in ``signoff/pending``).
+     - ``logic`` bench (cocotb in Icarus around the model, ``make trim``): HIT pulses of 0.2 to 0.6 us at random phase, every hit counted and every final code equal to the model's search, rows ``logic_bench`` and ``logic_reset`` met. The planted fault ``trim_keeps_wrong_half.patch`` fails ``logic_bench``.
    * - 7
      - An amplifier gain of 150 to 900 leaves 5 to 25 % of the charge on the 1.2 pF input and moves the threshold with the corner.
      - medium
@@ -61,7 +61,7 @@ The plan of the channel was reviewed before any circuit was drawn, by reading it
      - No transistor run moves the trim code, so a DAC on the wrong side or a heavy MSB passes every row.
      - medium
      - The dispersion search will run on the comparator trip point measured against TRIM in each mismatch sample (every bit and the major carries, with sign).
-     - Not built yet: listed as ``dac_transfer`` in ``signoff/pending``. The comparator and DAC were checked at codes 0, 31, 32, 33 and 63 outside CI (a higher code raises the threshold, about 0.25 mV per LSB at tt).
+     - ``trim`` bench: the trip level at codes 0, 1, 2, 4, 8, 15, 16, 31 and 32 in each of the 200 samples, with sign. Project row ``dac_steps`` (smallest rise per LSB over the single bits and both carries, run without mismatch): 0.98 LSB at tt. The planted fault ``msb_steered_to_tb.patch`` makes it negative. In 24 of the 200 samples a major carry steps down by up to 0.9 LSB.
    * - 11
      - A self-biased reference can stay at zero after the supply ramps with PD high, and Mf's gate line is then never set.
      - high
@@ -126,7 +126,7 @@ The first transistor cut was reviewed after it landed, by reading every netlist 
      - The threshold bisection ran from 0.25 to 1 fC and clipped without warning.
      - medium
      - Bisection from 0.02 to 2 fC, and the run fails when its result sits within one step of a limit. The bench also finds the threshold at codes 0 and 63.
-     - ``threshold`` at tt: 0.498 fC at code 32, 0.165 fC at code 0, 0.822 fC at code 63. At ff_hot code 0 leaves HIT high at rest, so the run fails there (listed under ``dac_transfer`` in ``signoff/pending``).
+     - ``threshold`` at tt: 0.498 fC at code 32, 0.138 fC at code 0, 0.846 fC at code 63, with the test charge read from the channel's own test capacitor. At ff_hot code 0 leaves HIT high at rest, so the run fails there (listed as ``trim_range_ff_hot`` in ``signoff/pending``).
    * - 21
      - A HIT trace cut short counted 0 with exit 0, and a halved level passed every unit test.
      - medium
@@ -178,8 +178,8 @@ Review of the changed plan
    * - 28
      - The comparator's hysteresis makes a bisection of operating points land on either side, and the CPU budget left out the core configuration, the faults and the flow.
      - high
-     - For the trim bench: one rising ``.dc`` sweep of VTHR per code. The offsets bench of ``make mc`` uses the same sweep.
-     - The trim bench is not built yet (``trim`` and ``dac_transfer`` in ``signoff/pending``).
+     - For the trim bench: one monotonic sweep of VTHR per code from a state with HIT low. With the sign-off's simulator settings every ``.dc`` point needs gmin stepping and loses the state, so each sweep is a falling ramp at 0.25 mV/us in one transient per sample (see the design notes). The CI time was set after one sample had been timed.
+     - ``trim`` bench: 22 s a sample on average (73 CPU-minutes for 200 samples). ``trimcheck``: the model's mid-code threshold against the transistor pulse search in three samples, within 0.07 to 0.29 LSB (project row ``trim_model_gap``, at most 0.5 LSB).
 
 Review of the changed charge amplifier
 --------------------------------------

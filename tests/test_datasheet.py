@@ -543,3 +543,10 @@ def test_sheet_names_the_commit_recorded_by_make_signoff(tmp_path, monkeypatch):
     text = (tmp_path / "doc" / "datasheet.md").read_text()
     assert "core.toml` | PASS | HEAD~0 |" in text
     assert "mitpix.toml` | FAIL | HEAD |" in text
+
+
+def test_where_of_a_statistic_row():
+    assert datasheet.parse_where("tt, sigma of 200 samples") == ("tt", "", None)
+    assert datasheet.parse_where("tt qin=1.0 sample 3") == ("tt", "qin=1.0", 3)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.parse_where("tt, median of 200 samples")

@@ -130,8 +130,20 @@ def worst(values, low, high):
     return min(values, key=margin)
 
 
+STATISTIC = re.compile(r",\s*(sigma|mean|3sigma|sigma/mean) of (\d+) samples$")
+
+
 def parse_where(text):
-    """Corner, point and mismatch sample of a values.csv 'where' field."""
+    """Corner, point and mismatch sample of a values.csv 'where' field.
+
+    A row judged on a statistic of its samples ("tt, sigma of 200 samples")
+    gives its corner and point with no sample.
+    """
+    statistic = STATISTIC.search(text)
+    if statistic:
+        text = text[:statistic.start()]
+    elif "," in text:
+        raise DatasheetError(f"'where' {text!r}: unknown statistic")
     fields = text.split()
     if not fields:
         raise DatasheetError("empty 'where' field")
@@ -565,8 +577,10 @@ def read_model(path, corner):
         raise DatasheetError(f"{path}: corner {data['corner']!r}, expected {corner}")
     if not isinstance(data["params"], dict) or not data["params"]:
         raise DatasheetError(f"{path}: params must be a non-empty object")
+    # the fitted polynomials and pole lists stay in model.json; the sheet lists the scalars
     record = {"corner": corner,
-              "params": {k: finite(v, f"{path}: params {k}") for k, v in data["params"].items()}}
+              "params": {k: finite(v, f"{path}: params {k}") for k, v in data["params"].items()
+                         if not isinstance(v, (list, dict))}}
     for key in ("predicted_peak_mv", "transistor_peak_mv", "peak_error_pct"):
         record[key] = finite(data[key], f"{path}: {key}")
     pulse = data["pulse"]

@@ -17,32 +17,39 @@ Mitpix is a SKY130 hard macro for one photon-counting channel of a hybrid X-ray 
 
 ## Results
 
-Every figure below is from the sign-off runs `signoff run signoff/core.toml` and `signoff run signoff/mitpix.toml` (`make signoff`) at commit cfd9ea8. In both runs the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. The ENC row is judged on the extracted core by `signoff/core.toml` and again in the channel by `signoff/mitpix.toml`, with the same figures. Rows that the specification gives at tt alone say so and why. The table of every corner and point is in `doc/results.md`, and a row marked open is listed, with its reason, in `signoff/pending`. The whole of `make signoff` took 23 minutes on 8 cores.
+Every figure below is from the sign-off runs `signoff run signoff/core.toml` and `signoff run signoff/mitpix.toml` (`make signoff`) at commit RUN_COMMIT. In both runs the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. Every charge bench reads the test capacitance of the channel itself, so a 1 fC pulse is 1 fC into IN. The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run) gives every figure with its plots and its tag (model, schematic or extracted), and `doc/results.md` every corner and point. Rows that the specification gives at tt alone say so and why. A row marked open is listed, with its reason, in `signoff/pending`. The whole of `make signoff` took SIGNOFF_MINUTES minutes on 8 cores.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run and netlist | Status |
 |---|---|---|---|---|---|---|
-| ENC at 1 us, 5 pA (core configuration) | at most 150 e- | 66 e- | 54 e- | 77 e- | `core.toml`, extracted core | met (stretch row of 100 e- met too) |
-| Peaking time (tt only, the ENC row is defined at nominal peaking) | 0.9 to 1.1 us | 1.065 us |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Threshold, trim at mid-code (tt only, VTHR is set there and held) | 0.48 to 0.52 fC | 0.501 fC |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
+| ENC at 1 us, 5 pA (core configuration) | at most 150 e- | 70 e- | 57 e- | 84 e- | `core.toml`, extracted core | met (stretch row of 100 e- met too) |
+| Peaking time (tt only, the ENC row is defined at nominal peaking) | 0.9 to 1.1 us | 1.059 us |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Threshold, trim at mid-code (tt only, VTHR is set there and held) | 0.48 to 0.52 fC | 0.498 fC |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Hits from twenty 1 fC pulses | exactly 20 | 20 | 20 | 20 | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Hits from twenty 0.25 fC pulses | none | 0 | 0 | 0 | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Baseline shift, 1 to 60 pA | at most 5 mV | 2.56 mV | 2.93 mV | 2.23 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Baseline 20 us after PD falls (worse of 1 and 60 pA) | at most 5 mV | 0.50 mV | 0.43 mV | 1.18 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Active power (tt only, as specified) | at most 0.6 mW | 0.369 mW |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Power-down current (tt only, as specified) | at most 2 uA | 0.90 uA |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Power-down current (tt only, as specified) | at most 2 uA | 0.89 uA |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Charge amplifier phase margin (worse of RST low and high) | at least 60 deg | 73.4 | 89.7 | 90.7 | `mitpix.toml`, extracted core, other blocks schematic | met |
 | First shaper stage phase margin | at least 60 deg | 69.9 | 77.8 | 63.7 | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Second shaper stage phase margin | at least 60 deg | 81.9 | 109.5 | 64.0 | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Bias start-up | at most 5 us | 1.26 us | 1.81 us | 0.87 us | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Bias start-up | at most 5 us | 1.26 us | 1.81 us | 0.86 us | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Model peak for 1 fC against the transistors (the specification's row at tt, a project row at every corner) | at most 5 % | 1.29 % | 1.03 % | 0.97 % | `mitpix.toml`, model from block runs against the extracted core | met |
+| Threshold dispersion after trim, 200 mismatch samples (tt only, mismatch is drawn where the threshold is set) | at most 100 e- | 26.4 e- |  |  | `mitpix.toml`, model search on the transfer of the extracted core | met (stretch row of 60 e- met too; 522 e- before trim) |
+| Trim searches ending at code 0 or 63 | none | 0 of 200 |  |  | `mitpix.toml`, as above | met (final codes 12 to 52) |
+| Smallest trim step, single bits and major carries, no mismatch | at least 0.5 LSB | 0.98 LSB |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Model threshold against the transistor pulse search, three mismatch samples | at most 0.5 LSB | 0.07 to 0.29 LSB |  |  | `mitpix.toml`, model and extracted core | met |
+| Trim logic bench and reset test (Icarus, no corner) | no failure, no X or Z | 0 and 0 |  |  | `mitpix.toml`, RTL against the model | met |
+| Trim logic routed, slow and fast corners, 5 % derate | no violation, slack at least 0 | 0 violations, setup 36.7 ns, hold 0.105 ns |  |  | `mitpix.toml`, ORFS on sky130hd | met |
 | Input minus amplifier output at 1 pA | at least 150 mV | 516 mV | 256 mV | 712 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
 | VBL minus amplifier output at 1 pA | at least 100 mV | 216 mV | 246 mV | 168 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Amplifier open-loop gain, worst of 1 pA, 160 pA and reset level | at least 60 dB | 54.9 dB | 58.1 dB | 35.0 dB | `mitpix.toml`, extracted core, other blocks schematic | open at every corner |
 | HIT edges during the wake (worse of 1 and 60 pA) | none | 0 | 0 | 0 | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Hits from twenty 1 fC pulses after the wake (worse of 1 and 60 pA) | exactly 20 | 20 | 20 | 20 | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Power-on settling, PD high | at most 4000 us | 150 us | 530 us | 53 us | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Hits from twenty 1 fC pulses after the wake (worse of 1 and 60 pA) | exactly 20 | 20 | 20 | 19 | `mitpix.toml`, extracted core, other blocks schematic | open at ff_hot, 1 pA |
+| Power-on settling, PD high | at most 4000 us | 149 us | 530 us | 53 us | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Hits under mismatch, 12 samples at tt (1 fC / 0.25 fC) | exactly 20 / none | 20 to 20 / 0 to 0 | | | `mitpix.toml`, extracted core, other blocks schematic | met |
 
-The model, the trim bench and its dispersion rows, the trim logic and its flow and the datasheet are not built yet, and their rows are open.
+The test capacitance read by the charge benches is 27.0 fF at tt, 31.4 fF at ss_cold and 23.0 fF at ff_hot, and the amplifier collects 83 %, 88 % and 78 % of the charge there. The first pulse after a wake at ff_hot and 1 pA arrives while the amplifier output still sits at its reset level, where the gain is 35 dB, and misses the threshold (see `signoff/pending`). The trim bench took 73 CPU-minutes for its 200 samples (22 s a sample on average, 38 s at most).
 
 ## Ports
 
@@ -73,22 +80,25 @@ CI (`.ci/run`) installs its packages, netlists the cells, runs the unit tests, p
 Two commands set up and exercise a fresh checkout:
 
 ```
-make typical    # netlist the xschem cells and run the whole channel at tt (threshold and counts)
-make check      # make a private Python environment and run the unit tests
+make typical    # netlist the xschem cells and run the whole channel at tt (threshold and counts), about 4 minutes
+make check      # make a private Python environment and run the unit tests, about 1 minute (11 s once the environment exists)
 ```
 
-Other targets:
+Other targets, with their run times on this machine (8 cores):
 
-| Target | What it does |
-|---|---|
-| `make netlist` | netlists every xschem cell of `design/` into `build/netlist/` |
-| `make corners` | every bench at every corner of the specification |
-| `make signoff` | `signoff run` on each configuration in `signoff/` |
-| `make results` | writes `doc/results.md` from the last sign-off run |
-| `make layout` | draws the core in Magic into `build/layout/` and runs its sign-off (DRC, LVS, extraction, the ENC row and the layout fault) |
-| `make mc SEED=1` | runs the threshold and count benches of the whole channel at tt with the mismatch of one seed, and prints the offset of shaper1, shaper2 and the comparator at the comparator input (see `doc/mismatch.md`) |
-| `make crossings` | runs the shortest bench of each block at the crossing corners, outside CI (see `doc/crossings.md`) |
-| `make noise-breakdown` | runs the noise bench on the schematics at tt, ss_cold and ff_hot and prints the ENC of each device group (input device, amplifier load, filtered bias lines, bias, Rs, leakage and the rest) |
+| Target | What it does | Run time |
+|---|---|---|
+| `make netlist` | netlists every xschem cell of `design/` into `build/netlist/` | under 1 s |
+| `make corners` | every bench at every corner of the specification | about 10 minutes |
+| `make signoff` | draws the core and runs `signoff run` on each configuration in `signoff/` | SIGNOFF_MINUTES minutes |
+| `make results` | writes `doc/results.md` from the last sign-off run | under 1 s |
+| `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last sign-off run, every figure tagged model, schematic or extracted | about 2 s |
+| `make trim` | the trim search logic against the model in Icarus under its cocotb testbench | about 7 s (14 s in a fresh clone, with the Python environment) |
+| `make flow` | the trim search logic through the stock ORFS flow on sky130hd; prints `route_violations`, `setup_slack_ns` and `hold_slack_ns` | about 2 minutes on 2 cores |
+| `make layout` | draws the core in Magic into `build/layout/` and runs its sign-off (DRC, LVS, extraction, the ENC row and the layout fault) | about 40 s |
+| `make mc SEED=1` | runs the threshold and count benches of the whole channel at tt with the mismatch of one seed, and prints the offset of shaper1, shaper2 and the comparator at the comparator input (see `doc/mismatch.md`) | about 8 minutes with two simulations in parallel |
+| `make crossings` | runs the shortest bench of each block at the crossing corners, outside CI (see `doc/crossings.md`) | about 3 minutes with two simulations in parallel |
+| `make noise-breakdown` | runs the noise bench on the schematics at tt, ss_cold and ff_hot and prints the ENC of each device group (input device, amplifier load, filtered bias lines, bias, Rs, leakage and the rest) | about 1 minute |
 
 ## Mismatch
 

@@ -126,3 +126,7 @@ The transistor threshold at mid-code came out 19 to 42 e- (0.2 to 0.6 LSB) above
 ## Code-limit case of the logic testbench
 
 With the channels of the trim bench the case "below the range" of the logic testbench failed 193 of its checks: the transfer was shifted until code 63 lay five noise sigmas below the test pulse, and since the trim range of a channel (19 mV in mismatch sample 1) exceeds the test pulse (11 mV), codes near mid-scale then sat within the hysteresis of the baseline, where the model can never release HIT. The case now also compresses the transfer toward code 63 until code 0 clears the hysteresis by five noise sigmas, so it still ends at code 63 and every HIT pulse releases. Note that the same range means a channel trimmed near code 0 can sit close to its own baseline (see `trim_range_ff_hot` in `signoff/pending`).
+
+## First wake pulse at ff_hot after the test charge was corrected
+
+Once every charge bench read the channel's own test capacitance, the wake bench at ff_hot and 1 pA counted 19 of its 20 pulses: the first one, 40 us after PD falls, is lost. The amplifier output then still sits at its reset level, where the open-loop gain is 35 dB, so that pulse reaches about half of its settled height (the case of `wake_margin`). Before the correction the pulses carried 1.07 fC, which was just enough. The gain at the reset level is the open row `csa_open_loop_gain`, and its three attempts are recorded above, so `wake_hits` at ff_hot is listed in `signoff/pending` with it.
