@@ -131,3 +131,34 @@ def test_search_lands_on_the_code_of_the_test_charge():
     count = channel.pulse_counter(levels, 0.5, 24.0, 0.05, 32, random.Random(1))
     final, _ = search.trim_search(count, bits=6, pulses=32)
     assert abs(dac.level(final, levels) - 12.0) <= 0.3
+
+
+def test_crossings_in_both_directions():
+    times = [k * 1e-7 for k in range(101)]
+    values = [1.8 if 2e-6 <= t <= 6e-6 else 0.0 for t in times]
+    rise = transfer.measure_crossing(times, values, 0.9, 0, 10e-6, rising=True)
+    fall = transfer.measure_crossing(times, values, 0.9, 0, 10e-6, rising=False)
+    assert 1.9e-6 < rise <= 2e-6 and 6e-6 <= fall < 6.1e-6
+    with pytest.raises(MeasureError):
+        transfer.measure_crossing(times, values, 0.9, 7e-6, 10e-6, rising=True)
+
+
+def test_shaped_pulse_peaks_at_the_peaking_time():
+    import fit_model
+    pairs = fit_model.shaped_pulse(1.0, 1.0).split(", ")
+    points = [(float(pairs[k]), float(pairs[k + 1])) for k in range(0, len(pairs), 2)]
+    peak = max(points, key=lambda p: p[1])
+    assert peak[1] == pytest.approx(1.0)
+    assert peak[0] == pytest.approx(2e-6, abs=0.06e-6)
+
+
+def test_complex_data_reader(tmp_path):
+    import fit_model
+    good = tmp_path / "ac.data"
+    good.write_text("".join(f" {f:e} {1.0:e} {-0.5:e}\n" for f in (1e3, 1e4, 1e5, 1e6)))
+    freqs, values = fit_model.read_complex(good)
+    assert values[2] == complex(1.0, -0.5) and freqs[3] == 1e6
+    bad = tmp_path / "bad.data"
+    bad.write_text(" 1e3 1.0\n 1e4 1.0\n")
+    with pytest.raises(MeasureError):
+        fit_model.read_complex(bad)

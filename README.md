@@ -17,7 +17,7 @@ Mitpix is a SKY130 hard macro for one photon-counting channel of a hybrid X-ray 
 
 ## Results
 
-Every figure below is from the sign-off runs `signoff run signoff/core.toml` and `signoff run signoff/mitpix.toml` (`make signoff`) at commit RUN_COMMIT. In both runs the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. Every charge bench reads the test capacitance of the channel itself, so a 1 fC pulse is 1 fC into IN. The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run) gives every figure with its plots and its tag (model, schematic or extracted), and `doc/results.md` every corner and point. Rows that the specification gives at tt alone say so and why. A row marked open is listed, with its reason, in `signoff/pending`. The whole of `make signoff` took SIGNOFF_MINUTES minutes on 8 cores.
+Every figure below is from the sign-off runs `signoff run signoff/core.toml` and `signoff run signoff/mitpix.toml` (`make signoff`) at commit 56f4cb7 (the mitpix run is labelled 56f4cb7-dirty, because the README and the unit tests, which no run reads, were being edited while it ran). In both runs the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. Every charge bench reads the test capacitance of the channel itself, so a 1 fC pulse is 1 fC into IN. The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run) gives every figure with its plots and its tag (model, schematic or extracted), and `doc/results.md` every corner and point. Rows that the specification gives at tt alone say so and why. A row marked open is listed, with its reason, in `signoff/pending`. The whole of `make signoff` took 42 minutes on 8 cores, of which the 200 trim samples took 73 CPU-minutes and the 24 count runs with mismatch about 54, so CI runs past its aim of 30 minutes.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run and netlist | Status |
 |---|---|---|---|---|---|---|
@@ -75,12 +75,12 @@ Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, 
 
 The project needs `signoff`, the project's sign-off command, together with ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-CI (`.ci/run`) installs its packages, netlists the cells, runs the unit tests, prints `signoff/pending` and runs `make signoff`. On a clean clone with an empty HOME it took 21 minutes on 8 cores and ended SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/mitpix.toml`.
+CI (`.ci/run`) installs its packages, netlists the cells, runs the unit tests, prints `signoff/pending` and runs `make signoff`. Its last whole run on a clean clone with an empty HOME is given under Results and in `signoff/pending`; CI_RESULT
 
 Two commands set up and exercise a fresh checkout:
 
 ```
-make typical    # netlist the xschem cells and run the whole channel at tt (threshold and counts), about 4 minutes
+make typical    # netlist the xschem cells and run the whole channel at tt (threshold and counts), about 5 minutes (estimated)
 make check      # make a private Python environment and run the unit tests, about 1 minute (11 s once the environment exists)
 ```
 
@@ -89,8 +89,8 @@ Other targets, with their run times on this machine (8 cores):
 | Target | What it does | Run time |
 |---|---|---|
 | `make netlist` | netlists every xschem cell of `design/` into `build/netlist/` | under 1 s |
-| `make corners` | every bench at every corner of the specification | about 10 minutes |
-| `make signoff` | draws the core and runs `signoff run` on each configuration in `signoff/` | SIGNOFF_MINUTES minutes |
+| `make corners` | every bench at every corner of the specification | about 10 minutes (estimated from the bench times of `make signoff`, not timed as a whole) |
+| `make signoff` | draws the core and runs `signoff run` on each configuration in `signoff/` | about 42 minutes |
 | `make results` | writes `doc/results.md` from the last sign-off run | under 1 s |
 | `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last sign-off run, every figure tagged model, schematic or extracted | about 2 s |
 | `make trim` | the trim search logic against the model in Icarus under its cocotb testbench | about 7 s (14 s in a fresh clone, with the Python environment) |
@@ -98,13 +98,13 @@ Other targets, with their run times on this machine (8 cores):
 | `make layout` | draws the core in Magic into `build/layout/` and runs its sign-off (DRC, LVS, extraction, the ENC row and the layout fault) | about 40 s |
 | `make mc SEED=1` | runs the threshold and count benches of the whole channel at tt with the mismatch of one seed, and prints the offset of shaper1, shaper2 and the comparator at the comparator input (see `doc/mismatch.md`) | about 8 minutes with two simulations in parallel |
 | `make crossings` | runs the shortest bench of each block at the crossing corners, outside CI (see `doc/crossings.md`) | about 3 minutes with two simulations in parallel |
-| `make noise-breakdown` | runs the noise bench on the schematics at tt, ss_cold and ff_hot and prints the ENC of each device group (input device, amplifier load, filtered bias lines, bias, Rs, leakage and the rest) | about 1 minute |
+| `make noise-breakdown` | runs the noise bench on the schematics at tt, ss_cold and ff_hot and prints the ENC of each device group (input device, amplifier load, filtered bias lines, bias, Rs, leakage and the rest) | about 1 minute (estimated from the noise bench time, not timed as a whole) |
 
 ## Mismatch
 
 `signoff` draws the mismatch samples of a run from the fixed seeds 1 to N and runs no fewer than two, so it cannot run one chosen seed alone. `make mc SEED=k` therefore runs seeds 1 to k (1 and 2 for `SEED=1`) and reports seed k. It first runs the offsets bench without mismatch, whose levels it subtracts. Each block's offset is its DC level at 1 pA less the same level without mismatch: shaper1 against VBL, shaper2 against shaper1, and the comparator trip point against shaper2. A positive sum means that the channel fires at a higher VTHR than the nominal one, so its threshold at the held VTHR is lower. The figures of seed 1 and a spread over ten seeds are in `doc/mismatch.md`.
 
-The rows `hits_1fc_mismatch` and `hits_quarter_fc_mismatch` run the count bench at tt in 12 mismatch samples, and every sample must give exactly 20 and exactly 0 hits. One count run takes about 2.2 minutes of one core (58 CPU-minutes for the 26 runs of the 12 samples and the two runs without mismatch), so the 24 runs with mismatch add about 54 core-minutes, or about 7 minutes of wall time on 8 cores. With the 10 to 12 minutes of the rest of CI this comes to about 19 minutes, which leaves room below the 30 minutes for the trim bench.
+The rows `hits_1fc_mismatch` and `hits_quarter_fc_mismatch` run the count bench at tt in 12 mismatch samples, and every sample must give exactly 20 and exactly 0 hits. One count run takes about 2.2 minutes of one core (58 CPU-minutes for the 26 runs of the 12 samples and the two runs without mismatch), so the 24 runs with mismatch add about 54 core-minutes, or about 7 minutes of wall time on 8 cores. Together with the 200 samples of the trim bench (73 CPU-minutes), the whole sign-off now takes about 42 minutes on 8 cores, past the aim of 30 minutes (see `ci_time` in `signoff/pending`).
 
 ## Model
 
@@ -198,7 +198,7 @@ Each pair of series resistors is one serpentine of res_high_po_0p35 strips of th
 | CSAOUT, SUM | right | met2 |
 | VG, VLG, VCG, VNC | on their spines at y = 188 um | met4 |
 
-The netlist for LVS and extraction is `build/netlist/core.spice`, which `make netlist` writes from `design/core.spice` and the netlists of `csa` and `shaper1` without their estimated wire loads (every `Cw_` instance). The last `signoff run signoff/core.toml` gave no DRC error in Magic's full rules and in the KLayout deck, a unique LVS match, and an ENC of 65.4 e- at tt, 53.5 e- at ss_cold and 76.5 e- at ff_hot on the extracted core (limit 150 e-), against 65.3 e- at tt on the schematic. The planted fault `tests/faults/reset_dummy_on_swm.patch` moves the second contact of the reset switch dummy from IN to SWM, and LVS catches it.
+The netlist for LVS and extraction is `build/netlist/core.spice`, which `make netlist` writes from `design/core.spice` and the netlists of `csa` and `shaper1` without their estimated wire loads (every `Cw_` instance). The last `signoff run signoff/core.toml` gave no DRC error in Magic's full rules and in the KLayout deck, a unique LVS match, and an ENC of 70.4 e- at tt, 56.9 e- at ss_cold and 83.5 e- at ff_hot on the extracted core (limit 150 e-), with the test charge read from the extracted test capacitor. The planted fault `tests/faults/reset_dummy_on_swm.patch` moves the second contact of the reset switch dummy from IN to SWM, and LVS catches it.
 
 In `signoff/mitpix.toml` the core is listed with its layout in place of `csa` and `shaper1`, so every bench there simulates the extracted core. Note that Magic extracts a capacitance between the two plates of a MIM capacitor beside the device itself (9.85 fF for a lone 10.2 um cap_mim_m3_1). In `shaper1` this puts 12.7 fF between SH1 and SUM, most of it across Cs, which slows the first shaper stage, and the twenty copy capacitors give 43 fF between CSAOUT and SUM. The shaper was retuned on the extracted core (see the design notes), and the figures of the results table are from it. Per-device noise shares, which group devices by their schematic names, need a `--schematic` run (`make noise-breakdown`).
 

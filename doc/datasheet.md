@@ -10,8 +10,8 @@ Every figure below names its tag and its run. A tag of extracted means that the 
 
 | Configuration | Verdict | Commit | Tag |
 |---|---|---|---|
-| `signoff/mitpix.toml` | FAIL | dad4aed-dirty | extracted (core `csa` and `shaper1` extracted, other blocks schematic) |
-| `signoff/core.toml` | PASS | dad4aed | extracted (core `csa` and `shaper1` extracted, other blocks schematic) |
+| `signoff/mitpix.toml` | OPEN | 56f4cb7-dirty | extracted (core `csa` and `shaper1` extracted, other blocks schematic) |
+| `signoff/core.toml` | PASS | 56f4cb7 | extracted (core `csa` and `shaper1` extracted, other blocks schematic) |
 
 ## Ports
 
@@ -35,41 +35,41 @@ Each cell gives the worst value at that corner over the points of the row (such 
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Tag | Run |
 |---|---|---|---|---|---|---|---|
-| ENC at 1 us nominal peaking and 5 pA, by .noise on the extracted core with the rest of the shaper as schematic, divided by the transient gain for exactly 1 fC | at most 150 e- | 70.44 | 56.9 | 83.54 | met | extracted | `signoff/core.toml`, dad4aed |
-| ENC at 1 us nominal peaking, 5 pA leakage, detector 900 fF; .noise at the shaper output divided by the transient gain for 1 fC | at most 150 e- | 70.44 | 56.9 | 83.54 | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| ENC stretch goal | at most 100 e- | 70.44 | 56.9 | 83.54 | met (stretch) | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| peaking time of the shaped 1 fC pulse, nominal | at least 0.9, at most 1.1 us | 1.059 |  |  | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| whole channel, trim at mid-code: smallest test charge that gives a hit | at least 0.48, at most 0.52 fC | 0.4976 |  |  | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| whole channel: twenty 1 fC test pulses at 100 kHz, 60 pA leakage, trim at mid-code, threshold held | at least 20, at most 20 | 20 | 20 | 20 | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| whole channel: twenty 0.25 fC test pulses at 100 kHz, 60 pA leakage, trim at mid-code, threshold held | at most 0 | 0 | 0 | 0 | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| shaper output baseline change as leakage goes from 1 pA to 60 pA | at most 5 mV | 2.556 | 2.928 | 2.232 | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| shaper output baseline 20 us after PD falls, distance from its settled value | at most 5 mV | 0.5031 (worst of 2) | 0.4334 (worst of 2) | 1.185 (worst of 2) | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| every source that feeds the channel, active, test pulses at 100 kHz | at most 0.6 mW | 0.3694 |  |  | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| every source that feeds the channel while PD is high | at most 2 uA | 0.892 |  |  | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| charge amplifier loop, detector and next stage attached | at least 60 deg | 73.36 | 89.7 | 90.7 | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| first shaper stage loop, loaded by the second stage | at least 60 deg | 69.93 | 77.77 | 63.69 | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| second shaper stage loop, loaded by the comparator | at least 60 deg | 81.9 | 109.5 | 63.96 | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| bias current within 5% of its final value, worse of a supply ramp and PD falling | at most 5 us | 1.259 | 1.814 | 0.8594 | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| model peak amplitude for 1 fC against the whole channel on transistors | at most 5 % | 1.29 |  |  | met | model | `signoff/mitpix.toml`, dad4aed-dirty |
-| threshold spread after trim over 200 channels, offsets from transistor mismatch, search in the model | at most 100 e- | 26.39 |  |  | met | model | `signoff/mitpix.toml`, dad4aed-dirty |
-| dispersion after trim, stretch goal | at most 60 e- | 26.39 |  |  | met (stretch) | model | `signoff/mitpix.toml`, dad4aed-dirty |
-| self-checking cocotb bench of the trim search around the model | at most 0 | 0 |  |  | met | RTL | `signoff/mitpix.toml`, dad4aed-dirty |
-| outputs after reset that are X or Z | at most 0 | 0 |  |  | met | RTL | `signoff/mitpix.toml`, dad4aed-dirty |
-| detailed-route violations of the trim logic | at most 0 | 0 |  |  | met | routed logic | `signoff/mitpix.toml`, dad4aed-dirty |
-| worst setup slack over the slow and fast corners, 5% derate | at least 0 ns | 36.74 |  |  | met | routed logic | `signoff/mitpix.toml`, dad4aed-dirty |
-| worst hold slack over the slow and fast corners, 5% derate | at least 0 ns | 0.105 |  |  | met | routed logic | `signoff/mitpix.toml`, dad4aed-dirty |
-| IN minus the charge amplifier output at 1 pA, so Mf stays in saturation | at least 150 mV | 516.4 | 256 | 712 | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| VBL minus the charge amplifier output at 1 pA, so the copy of Mf stays in saturation | at least 100 mV | 216 | 245.6 | 167.7 | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| HIT edges from PD falling to 40 us after it, while the reset is released | at most 0 | 0 (worst of 2) | 0 (worst of 2) | 0 (worst of 2) | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| twenty 1 fC pulses sent 40 us after PD falls all count | at least 20, at most 20 | 20 (worst of 2) | 20 (worst of 2) | 19 (worst of 2) | missed | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| charge amplifier open-loop gain at 1 kHz, real loads, worst of 1 pA, 160 pA and the reset level, so that less than 5 % of the charge stays on the input | at least 60 dB | 54.94 | 58.14 | 34.96 | missed, listed as open | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| supply ramp with PD high: always-on reference and Mf gate line within 1 % of their levels, inside the 5 ms run | at most 4000 us | 149.4 | 530.3 | 52.7 | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| twenty 1 fC pulses, every mismatch sample, trim at mid-code, threshold held | at least 20, at most 20 | 20 (worst of 12) |  |  | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| twenty 0.25 fC pulses, every mismatch sample, trim at mid-code, threshold held | at most 0 | 0 (worst of 12) |  |  | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| channels whose trim search ends at code 0 or 63, so that the trim range may not have reached their threshold | at most 0 | 0 (worst of 200) |  |  | met | model | `signoff/mitpix.toml`, dad4aed-dirty |
-| smallest rise of the threshold per LSB over every single bit and the carries 15 to 16 and 31 to 32, without mismatch | at least 0.5 | 0.981 |  |  | met | model | `signoff/mitpix.toml`, dad4aed-dirty |
-| model threshold at mid-code (DC trip level, pulse gain and the comparator's dynamic offset) against the pulse search on transistors, in LSB of the trim; half an LSB is the resolution of the trim itself | at most 0.5 | 0.285 (worst of 3) |  |  | met | extracted | `signoff/mitpix.toml`, dad4aed-dirty |
-| model peak for 1 fC against the whole-channel transient at every corner; the specification holds it at tt (model_agreement) | at most 5 | 1.29 | 1.025 | 0.968 | met | model | `signoff/mitpix.toml`, dad4aed-dirty |
+| ENC at 1 us nominal peaking and 5 pA, by .noise on the extracted core with the rest of the shaper as schematic, divided by the transient gain for exactly 1 fC | at most 150 e- | 70.44 | 56.9 | 83.54 | met | extracted | `signoff/core.toml`, 56f4cb7 |
+| ENC at 1 us nominal peaking, 5 pA leakage, detector 900 fF; .noise at the shaper output divided by the transient gain for 1 fC | at most 150 e- | 70.44 | 56.9 | 83.54 | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| ENC stretch goal | at most 100 e- | 70.44 | 56.9 | 83.54 | met (stretch) | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| peaking time of the shaped 1 fC pulse, nominal | at least 0.9, at most 1.1 us | 1.059 |  |  | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| whole channel, trim at mid-code: smallest test charge that gives a hit | at least 0.48, at most 0.52 fC | 0.4976 |  |  | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| whole channel: twenty 1 fC test pulses at 100 kHz, 60 pA leakage, trim at mid-code, threshold held | at least 20, at most 20 | 20 | 20 | 20 | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| whole channel: twenty 0.25 fC test pulses at 100 kHz, 60 pA leakage, trim at mid-code, threshold held | at most 0 | 0 | 0 | 0 | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| shaper output baseline change as leakage goes from 1 pA to 60 pA | at most 5 mV | 2.556 | 2.928 | 2.232 | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| shaper output baseline 20 us after PD falls, distance from its settled value | at most 5 mV | 0.5031 (worst of 2) | 0.4334 (worst of 2) | 1.185 (worst of 2) | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| every source that feeds the channel, active, test pulses at 100 kHz | at most 0.6 mW | 0.3694 |  |  | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| every source that feeds the channel while PD is high | at most 2 uA | 0.892 |  |  | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| charge amplifier loop, detector and next stage attached | at least 60 deg | 73.36 | 89.7 | 90.7 | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| first shaper stage loop, loaded by the second stage | at least 60 deg | 69.93 | 77.77 | 63.69 | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| second shaper stage loop, loaded by the comparator | at least 60 deg | 81.9 | 109.5 | 63.96 | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| bias current within 5% of its final value, worse of a supply ramp and PD falling | at most 5 us | 1.259 | 1.814 | 0.8594 | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| model peak amplitude for 1 fC against the whole channel on transistors | at most 5 % | 1.29 |  |  | met | model | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| threshold spread after trim over 200 channels, offsets from transistor mismatch, search in the model | at most 100 e- | 26.39 |  |  | met | model | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| dispersion after trim, stretch goal | at most 60 e- | 26.39 |  |  | met (stretch) | model | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| self-checking cocotb bench of the trim search around the model | at most 0 | 0 |  |  | met | RTL | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| outputs after reset that are X or Z | at most 0 | 0 |  |  | met | RTL | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| detailed-route violations of the trim logic | at most 0 | 0 |  |  | met | routed logic | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| worst setup slack over the slow and fast corners, 5% derate | at least 0 ns | 36.74 |  |  | met | routed logic | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| worst hold slack over the slow and fast corners, 5% derate | at least 0 ns | 0.105 |  |  | met | routed logic | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| IN minus the charge amplifier output at 1 pA, so Mf stays in saturation | at least 150 mV | 516.4 | 256 | 712 | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| VBL minus the charge amplifier output at 1 pA, so the copy of Mf stays in saturation | at least 100 mV | 216 | 245.6 | 167.7 | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| HIT edges from PD falling to 40 us after it, while the reset is released | at most 0 | 0 (worst of 2) | 0 (worst of 2) | 0 (worst of 2) | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| twenty 1 fC pulses sent 40 us after PD falls all count | at least 20, at most 20 | 20 (worst of 2) | 20 (worst of 2) | 19 (worst of 2) | missed, listed as open | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| charge amplifier open-loop gain at 1 kHz, real loads, worst of 1 pA, 160 pA and the reset level, so that less than 5 % of the charge stays on the input | at least 60 dB | 54.94 | 58.14 | 34.96 | missed, listed as open | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| supply ramp with PD high: always-on reference and Mf gate line within 1 % of their levels, inside the 5 ms run | at most 4000 us | 149.4 | 530.3 | 52.7 | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| twenty 1 fC pulses, every mismatch sample, trim at mid-code, threshold held | at least 20, at most 20 | 20 (worst of 12) |  |  | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| twenty 0.25 fC pulses, every mismatch sample, trim at mid-code, threshold held | at most 0 | 0 (worst of 12) |  |  | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| channels whose trim search ends at code 0 or 63, so that the trim range may not have reached their threshold | at most 0 | 0 (worst of 200) |  |  | met | model | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| smallest rise of the threshold per LSB over every single bit and the carries 15 to 16 and 31 to 32, without mismatch | at least 0.5 | 0.981 |  |  | met | model | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| model threshold at mid-code (DC trip level, pulse gain and the comparator's dynamic offset) against the pulse search on transistors, in LSB of the trim; half an LSB is the resolution of the trim itself | at most 0.5 | 0.285 (worst of 3) |  |  | met | extracted | `signoff/mitpix.toml`, 56f4cb7-dirty |
+| model peak for 1 fC against the whole-channel transient at every corner; the specification holds it at tt (model_agreement) | at most 5 | 1.29 | 1.025 | 0.968 | met | model | `signoff/mitpix.toml`, 56f4cb7-dirty |
 
 ## Pulse shape
 
@@ -77,7 +77,7 @@ A 1 fC test pulse is injected through TP at 2 us, with the step of TP sized by t
 
 ![Shaped 1 fC pulse at each corner](datasheet/pulse.png)
 
-*Shaped 1 fC pulse at each corner. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit dad4aed-dirty.*
+*Shaped 1 fC pulse at each corner. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 56f4cb7-dirty.*
 
 ## Noise
 
@@ -89,7 +89,7 @@ The equivalent noise charge is the output noise at the comparator input from `.n
 | ss_cold | 56.9 | 56.9 | at most 150 e- |
 | ff_hot | 83.54 | 83.54 | at most 150 e- |
 
-Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Runs: `signoff/core.toml`, tt, ss_cold, ff_hot, commit dad4aed and `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit dad4aed-dirty.
+Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Runs: `signoff/core.toml`, tt, ss_cold, ff_hot, commit 56f4cb7 and `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 56f4cb7-dirty.
 
 ## Gain and threshold
 
@@ -103,7 +103,7 @@ The gain is the peak of the shaped 1 fC pulse above the baseline at the comparat
 
 At tt the trim moves the threshold from 0.138 fC (861 e-) at code 0 to 0.846 fC (5278 e-) at code 63. One fC is 6241.5 e-.
 
-Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit dad4aed-dirty.
+Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 56f4cb7-dirty.
 
 ## Test capacitance
 
@@ -115,7 +115,7 @@ TP drives one 3.4 um MIM unit, whose value follows the capacitor corner. Each ch
 | ss_cold | 31.42 | 31.8 |
 | ff_hot | 23.03 | 43.4 |
 
-Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, noise bench, commit dad4aed-dirty.
+Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, noise bench, commit 56f4cb7-dirty.
 
 ## Threshold dispersion and trim
 
@@ -130,7 +130,7 @@ Each of 200 mismatch samples at tt has its DC trip point measured against TRIM o
 
 ![Threshold dispersion before and after trim](datasheet/dispersion.png)
 
-*Threshold dispersion before and after trim. Tag: model, searching on the DC transfer of the extracted channel. Run: `signoff/mitpix.toml`, tt, 200 mismatch samples, commit dad4aed-dirty.*
+*Threshold dispersion before and after trim. Tag: model, searching on the DC transfer of the extracted channel. Run: `signoff/mitpix.toml`, tt, 200 mismatch samples, commit 56f4cb7-dirty.*
 
 The trim DAC adds (code - 32) times one LSB at the comparator input, so mid-code adds no offset. Without mismatch one LSB is 0.247 mV at tt (70 e-). The table gives the steps of the transfer without mismatch in LSB.
 
@@ -145,7 +145,7 @@ The trim DAC adds (code - 32) times one LSB at the comparator input, so mid-code
 
 ![Trim DAC transfer](datasheet/dac_transfer.png)
 
-*Trim DAC transfer. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, 200 mismatch samples, commit dad4aed-dirty.*
+*Trim DAC transfer. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, 200 mismatch samples, commit 56f4cb7-dirty.*
 
 ## Baseline against leakage
 
@@ -153,7 +153,7 @@ The shaper output is read at DC for each leakage current. The copy of the feedba
 
 ![Baseline against leakage](datasheet/baseline.png)
 
-*Baseline against leakage. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit dad4aed-dirty.*
+*Baseline against leakage. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 56f4cb7-dirty.*
 
 | Corner | Baseline at 1 pA (V) | Shift from 1 to 60 pA (mV) |
 |---|---|---|
@@ -170,7 +170,7 @@ Active power counts every source that feeds the channel, with test pulses at 100
 | Active power (mW) | 0.369 | at most 0.6 mW |
 | Power-down current (uA) | 0.89 | at most 2 uA |
 
-Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, commit dad4aed-dirty.
+Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, commit 56f4cb7-dirty.
 
 ## Wake sequence
 
@@ -178,7 +178,7 @@ Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, 
 
 ![Wake sequence](datasheet/wake.png)
 
-*Wake sequence. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, 60 pA, commit dad4aed-dirty.*
+*Wake sequence. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, 60 pA, commit 56f4cb7-dirty.*
 
 In this run RST falls 5.00 us after PD, and the first HIT rises 40.5 us after PD, on the first test pulse.
 
@@ -196,7 +196,7 @@ In this run RST falls 5.00 us after PD, and the first HIT rises 40.5 us after PD
 | Bias start-up (us) | 1.26 | 1.81 | 0.86 | at most 5 us |
 | Power-on settling, PD high (us) | 149 | 530 | 53 | at most 4000 us |
 
-Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit dad4aed-dirty.
+Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 56f4cb7-dirty.
 
 ## Stability
 
@@ -209,7 +209,7 @@ Each loop is broken with its real loads attached. The charge amplifier margin is
 | Second shaper stage phase margin (deg) | 81.9 | 109.5 | 64.0 | at least 60 deg |
 | Charge amplifier open-loop gain at 1 kHz (dB) | 54.9 | 58.1 | 35.0 | at least 60 dB |
 
-Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit dad4aed-dirty.
+Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 56f4cb7-dirty.
 
 ## Model
 
@@ -236,7 +236,7 @@ The Python model carries gain, time constants, noise, baseline, offsets and HIT 
 
 ![Model against transistors](datasheet/model.png)
 
-*Model against transistors. Tag: model (dashed) against extracted (solid). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit dad4aed-dirty.*
+*Model against transistors. Tag: model (dashed) against extracted (solid). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 56f4cb7-dirty.*
 
 ## Layout
 
