@@ -17,7 +17,7 @@ Mitpix is a SKY130 hard macro for one photon-counting channel of a hybrid X-ray 
 
 ## Results
 
-Every figure below is from the sign-off runs `signoff run signoff/core.toml` and `signoff run signoff/mitpix.toml` (`make signoff`) at commit 56f4cb7 (the mitpix run is labelled 56f4cb7-dirty, because the README and the unit tests, which no run reads, were being edited while it ran). In both runs the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. Every charge bench reads the test capacitance of the channel itself, so a 1 fC pulse is 1 fC into IN. The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run) gives every figure with its plots and its tag (model, schematic or extracted), and `doc/results.md` every corner and point. Rows that the specification gives at tt alone say so and why. A row marked open is listed, with its reason, in `signoff/pending`. The whole of `make signoff` took 42 minutes on 8 cores, of which the 200 trim samples took 73 CPU-minutes and the 24 count runs with mismatch about 54, so CI runs past its aim of 30 minutes.
+Every figure below is from the sign-off runs `signoff run signoff/core.toml` and `signoff run signoff/mitpix.toml` (`make signoff`) at commit 56f4cb7 (the mitpix run is labelled 56f4cb7-dirty, because the README and the unit tests, which no run reads, were being edited while it ran). In both runs the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. Every charge bench reads the test capacitance of the channel itself, so a 1 fC pulse is 1 fC into IN. The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run) gives every figure with its plots and its tag (model, schematic or extracted), and `doc/results.md` every corner and point. Rows that the specification gives at tt alone say so and why. A row marked open is listed, with its reason, in `signoff/pending`. The whole of `make signoff` took 42 minutes on 8 cores here, of which the 200 trim samples took 73 CPU-minutes and the 24 count runs with mismatch about 54, so CI runs at or past its aim of 30 minutes (see `ci_time` in `signoff/pending`).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run and netlist | Status |
 |---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, 
 
 The project needs `signoff`, the project's sign-off command, together with ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-CI (`.ci/run`) installs its packages, netlists the cells, runs the unit tests, prints `signoff/pending` and runs `make signoff`. Its last whole run on a clean clone with an empty HOME is given under Results and in `signoff/pending`; CI_RESULT
+CI (`.ci/run`) installs its packages, netlists the cells, runs the unit tests, prints `signoff/pending` and runs `make signoff`. On a clean clone with an empty HOME, the whole of `.ci/run` at commit e90bcf6 passed in 1825 s (30.4 minutes) on the landing machine.
 
 Two commands set up and exercise a fresh checkout:
 
@@ -146,6 +146,8 @@ The trim search logic (`rtl/trim_search.sv`) runs the six-bit binary search of t
 | trim | out | 6 | trim code for TRIM[5:0], 32 after reset and at the start of a search |
 | busy | out | 1 | high while a search runs |
 | done | out | 1 | high from the end of a search until the next start |
+
+Run the search at the temperature and supply where the channel will count. The step of the trim DAC per LSB is 0.0079 fC at ss_cold, 0.0112 fC at tt and 0.0147 fC at ff_hot, so a code found at one corner leaves about 30 % of the channel's offset at another, and at ff_hot code 0 sits at about 0.02 fC, where the channel counts noise (see the design notes and `trim_range_ff_hot` in `signoff/pending`).
 
 The logic is placed and routed on sky130hd by the stock OpenROAD flow scripts with `make flow`, which prints the detailed-route violations and the worst setup and hold slack over the slow and fast corners with a 5 % derate. The flow bench in `signoff/mitpix.toml` runs the same script, and `doc/flow.md` gives the configuration, corners and figures.
 

@@ -55,6 +55,10 @@ Attempt 2 (kept): a wide-swing telescopic cascode. The cascode is 480/1.5 um (W/
 
 Attempt 3 (not kept): a wider input device (300/1.0 um) to bring it into weak inversion, and separately the input current cut to 112 uA. The reset-level gain at ff_hot rose only to 36 dB and 40 dB, because the lower saturation voltage of the input device comes with a lower VSG, so the room left for the cascode does not grow. The wider device also raised the ENC at tt from 62 e- to 74 e- through its gate capacitance. The reset-level gain at ff_hot is therefore left open in `signoff/pending` with its best figure.
 
+Attempt 4 (not kept): the input device as a standard-VT `pfet_01v8` of the same size, to give the stack more room at the reset level (stability bench on the schematics, commit e90bcf6, outside CI). The reset-level gain rose to 73.6 dB at tt and 73.5 dB at ff_hot, but the input level fell with the larger VSG to 0.67 V at tt and 0.46 V at ss_cold. The output of the amplifier works at 0.65 to 0.74 V over the corners, so it then sat at the input level even at 1 pA (csa_headroom 9 mV at tt against 150 mV), the gain at 160 pA fell to 56.7 dB at ss_cold and the phase margin at ff_hot to 58 degrees.
+
+The four attempts bound the problem. With the output at its working level and 150 mV across Mf, IN must stay above about 0.9 V, so the VSG of the input device must stay below about 0.8 V at ss_cold (1.7 V). At the reset level the input device and the cascode share exactly that VSG, and they need about 0.5 V at ff_hot. A `.dc` run of single devices at 170 uA gave a VSG of 0.78 V at ss_cold and 0.43 V at ff_hot for the lvt input device (150/0.7 um), 1.25 and 1.06 V for a standard device of the same size and 1.17 and 0.95 V for one four times wider. The lvt device moves by 0.35 V between the corners, more than the 0.3 V window, and the standard device sits above it. With a PMOS input whose output resets to the input level, the reset-level gain at ff_hot is out of reach.
+
 ## Filtered bias lines that load the output
 
 The first filters after the review used MOS pseudo-resistors (two pfet_01v8 with gate on source, back to back). Their resistance (10^12 to 10^14 ohm) is so high that junction leakage and gmin set the line voltage: the load gate sat 29 mV below its diode at tt and 85 mV at ff_hot, and the load current fell by 25 %. The filter resistor is now one long NMOS (0.42/12 um) in weak inversion whose gate is set by a replica diode with 1100 times its W/L on the same source, fed with 21 nA from the always-on reference. Its resistance is about Vt over the replica current times the width ratio (0.17 to 0.34 Gohm over the corners), so the offset is below 60 uV and the poles lie at 48 to 211 Hz.
@@ -130,3 +134,16 @@ With the channels of the trim bench the case "below the range" of the logic test
 ## First wake pulse at ff_hot after the test charge was corrected
 
 Once every charge bench read the channel's own test capacitance, the wake bench at ff_hot and 1 pA counted 19 of its 20 pulses: the first one, 40 us after PD falls, is lost. The amplifier output then still sits at its reset level, where the open-loop gain is 35 dB, so that pulse reaches about half of its settled height (the case of `wake_margin`). Before the correction the pulses carried 1.07 fC, which was just enough. The gain at the reset level is the open row `csa_open_loop_gain`, and its three attempts are recorded above, so `wake_hits` at ff_hot is listed in `signoff/pending` with it.
+
+## Trim step against the corner
+
+The trim DAC steers units of a current from the bias into one load of the comparator's input pair, so its step at the comparator input is the unit current over the transconductance of the pair. Both currents come from the same bias, so the step follows the ratio of the pair's current to its transconductance, which rises with temperature. A copy of the threshold bench with the codes 4, 16, 32 and 63 (extracted core, commit e90bcf6, outside CI) gave these thresholds in fC:
+
+| Corner | code 4 | code 16 | code 32 | code 63 | step per LSB |
+|---|---|---|---|---|---|
+| ss_cold | 0.304 | 0.401 | 0.529 | 0.772 | 0.0079 fC (49 e-) |
+| tt | 0.184 | 0.320 | 0.498 | 0.846 | 0.0112 fC (70 e-) |
+| ff_hot | 0.076 | 0.254 | 0.490 | 0.946 | 0.0147 fC (92 e-) |
+
+At ff_hot code 0 lies at about 0.02 fC (the threshold bench stops there at its search limit), under two noise sigmas, so a channel at code 0 would count noise. Codes found at tt therefore do not hold at the other corners. Since the offsets that the trim corrects are mostly fixed in millivolts and the gain per fC at VTHR is nearly the same at every corner, a code found at tt leaves about 30 % of the channel's offset at ss_cold and at ff_hot, which is about 160 e- rms for the 522 e- spread before trim (an estimate, not a run). Run at the operating corner, the search still finds every channel: the range around mid-code covers 3.0 sigma of the tt spread below and 2.9 sigma above at ss_cold, and more at tt and ff_hot. A DAC whose unit current follows the transconductance of the pair would hold the codes over temperature, and is not built. The case is listed as `trim_range_ff_hot` in `signoff/pending`.
+
