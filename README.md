@@ -17,7 +17,7 @@ Mitpix is a SKY130 hard macro for one photon-counting channel of a hybrid X-ray 
 
 ## Results
 
-Every figure below is from the sign-off runs `signoff run signoff/core.toml` and `signoff run signoff/mitpix.toml` (`make signoff`) at commit 56f4cb7 (the mitpix run is labelled 56f4cb7-dirty, because the README and the unit tests, which no run reads, were being edited while it ran). In both runs the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. Every charge bench reads the test capacitance of the channel itself, so a 1 fC pulse is 1 fC into IN. The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run) gives every figure with its plots and its tag (model, schematic or extracted), and `doc/results.md` every corner and point. Rows that the specification gives at tt alone say so and why. A row marked open is listed, with its reason, in `signoff/pending`. The whole of `make signoff` took 42 minutes on 8 cores here, of which the 200 trim samples took 73 CPU-minutes and the 24 count runs with mismatch about 54, so CI runs at or past its aim of 30 minutes (see `ci_time` in `signoff/pending`).
+Every figure below is from the sign-off runs `signoff run signoff/core.toml` and `signoff run signoff/mitpix.toml` (`make signoff`) at commit 56f4cb7 (the mitpix run is labelled 56f4cb7-dirty, because the README and the unit tests, which no run reads, were being edited while it ran). In both runs the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. Every charge bench reads the test capacitance of the channel itself, so a 1 fC pulse is 1 fC into IN. The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run) gives every figure with its plots and its tag (model, schematic or extracted), and `doc/results.md` every corner and point. Rows that the specification gives at tt alone say so and why. A row marked open is listed, with its reason, in `signoff/pending`. That `make signoff` took 42 minutes on 8 cores, of which the 200 trim samples took 73 CPU-minutes and the 24 count runs with mismatch about 54. The later CI runs took about 30 minutes in all (see below and `ci_time` in `signoff/pending`).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run and netlist | Status |
 |---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, 
 
 The project needs `signoff`, the project's sign-off command, together with ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-CI (`.ci/run`) installs its packages, netlists the cells, runs the unit tests, prints `signoff/pending` and runs `make signoff`. On a clean clone with an empty HOME, the whole of `.ci/run` at commit e90bcf6 passed in 1825 s (30.4 minutes) on the landing machine.
+CI (`.ci/run`) installs its packages, netlists the cells, runs the unit tests, prints `signoff/pending` and runs `make signoff`. On a clean clone with an empty HOME, the whole of `.ci/run` at commit e90bcf6 passed in 1825 s (30.4 minutes) on the landing machine, and at commit 38c6785 in 1753 s (29.2 minutes) on this machine (8 cores), with 254 unit tests passed, core.toml SIGNOFF PASS and mitpix.toml SIGNOFF OPEN.
 
 Two commands set up and exercise a fresh checkout:
 
@@ -90,7 +90,7 @@ Other targets, with their run times on this machine (8 cores):
 |---|---|---|
 | `make netlist` | netlists every xschem cell of `design/` into `build/netlist/` | under 1 s |
 | `make corners` | every bench at every corner of the specification | about 10 minutes (estimated from the bench times of `make signoff`, not timed as a whole) |
-| `make signoff` | draws the core and runs `signoff run` on each configuration in `signoff/` | about 42 minutes |
+| `make signoff` | draws the core and runs `signoff run` on each configuration in `signoff/` | about 28 minutes in the last CI run, 42 minutes in the run at 56f4cb7 |
 | `make results` | writes `doc/results.md` from the last sign-off run | under 1 s |
 | `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last sign-off run, every figure tagged model, schematic or extracted | about 2 s |
 | `make trim` | the trim search logic against the model in Icarus under its cocotb testbench | about 7 s (14 s in a fresh clone, with the Python environment) |
@@ -104,7 +104,7 @@ Other targets, with their run times on this machine (8 cores):
 
 `signoff` draws the mismatch samples of a run from the fixed seeds 1 to N and runs no fewer than two, so it cannot run one chosen seed alone. `make mc SEED=k` therefore runs seeds 1 to k (1 and 2 for `SEED=1`) and reports seed k. It first runs the offsets bench without mismatch, whose levels it subtracts. Each block's offset is its DC level at 1 pA less the same level without mismatch: shaper1 against VBL, shaper2 against shaper1, and the comparator trip point against shaper2. A positive sum means that the channel fires at a higher VTHR than the nominal one, so its threshold at the held VTHR is lower. The figures of seed 1 and a spread over ten seeds are in `doc/mismatch.md`.
 
-The rows `hits_1fc_mismatch` and `hits_quarter_fc_mismatch` run the count bench at tt in 12 mismatch samples, and every sample must give exactly 20 and exactly 0 hits. One count run takes about 2.2 minutes of one core (58 CPU-minutes for the 26 runs of the 12 samples and the two runs without mismatch), so the 24 runs with mismatch add about 54 core-minutes, or about 7 minutes of wall time on 8 cores. Together with the 200 samples of the trim bench (73 CPU-minutes), the whole sign-off now takes about 42 minutes on 8 cores, past the aim of 30 minutes (see `ci_time` in `signoff/pending`).
+The rows `hits_1fc_mismatch` and `hits_quarter_fc_mismatch` run the count bench at tt in 12 mismatch samples, and every sample must give exactly 20 and exactly 0 hits. One count run takes about 2.2 minutes of one core (58 CPU-minutes for the 26 runs of the 12 samples and the two runs without mismatch), so the 24 runs with mismatch add about 54 core-minutes, or about 7 minutes of wall time on 8 cores. Together with the 200 samples of the trim bench (73 CPU-minutes), the whole sign-off took 28 to 42 minutes on 8 cores in the runs so far, at or past the aim of 30 minutes (see `ci_time` in `signoff/pending`).
 
 ## Model
 
