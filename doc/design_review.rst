@@ -16,7 +16,7 @@ The plan of the channel was reviewed before any circuit was drawn, by reading it
      - ss_cold at 1 pA with a standard-threshold input PMOS: the input sits below the amplifier output, Mf conducts backwards, the copy pushes tens of nA into the shaper and HIT sticks high.
      - high
      - Input device and reset switch are ``pfet_01v8_lvt``. IN minus the amplifier output must stay at least 150 mV at 1 pA.
-     - ``baseline`` bench, project row ``csa_headroom`` at every corner. Met at every corner: 434 mV at tt, 303 mV at ss_cold, 548 mV at ff_hot.
+     - ``baseline`` bench, project row ``csa_headroom`` at every corner. Met at every corner on the extracted core: 516 mV at tt, 256 mV at ss_cold, 712 mV at ff_hot. A standard-threshold input, tried again on the schematic for the reset-level gain, left 9 mV at tt (design notes).
    * - 2
      - Wake after a long power-down at 60 pA with the replica bias off: the Mf gate line needs milliseconds, the amplifier integrates to its floor and pulses are lost.
      - high
@@ -106,7 +106,7 @@ The first transistor cut was reviewed after it landed, by reading every netlist 
      - Wake at ff_hot, 1 pA: with the output at the input level the telescopic cascode had 26 dB and 11 of 20 pulses were lost.
      - high
      - Wide-swing telescopic cascode (see the review of the changed amplifier below). ``csa_gain_db`` is the worst of 1 pA, 160 pA and the reset level.
-     - ``wake``: 20 of 20 pulses at 1 and 60 pA at every corner. ``stability``: the reset-level gain is 56 dB at tt, 66 dB at ss_cold and 35 dB at ff_hot, so ``csa_open_loop_gain`` stays open in ``signoff/pending`` with three recorded attempts in the design notes.
+     - ``wake``: 20 of 20 pulses at 1 and 60 pA at tt and ss_cold and at 60 pA at ff_hot, 19 of 20 at ff_hot and 1 pA once the benches inject exactly 1 fC, so ``wake_hits`` is open there. ``stability``: the reset-level gain is 56 dB at tt, 66 dB at ss_cold and 35 dB at ff_hot, so ``csa_open_loop_gain`` stays open in ``signoff/pending`` with four recorded attempts in the design notes.
    * - 17
      - The PMOS bypass of the cascode filter could not pass 0.5 to 0.6 V at -40 C, so the line came back with a 25 us time constant and HIT fired as RST fell.
      - high
@@ -164,7 +164,7 @@ Review of the changed plan
      - At ff_hot the input device and the cascode share 0.45 V at the reset level.
      - high
      - Wide-swing cascode: the cascode gate follows a 1/117 replica of the cascode whose source sits on 320 um of ``res_high_po`` below VDD. Cascode W/L 320.
-     - ``stability``: reset-level gain 56.1, 65.8 and 35.3 dB. Still missed at tt and ff_hot after three attempts (design notes), so the row stays open.
+     - ``stability``: reset-level gain 56.1, 65.8 and 35.3 dB. Still missed at tt and ff_hot after four attempts (design notes), which show that neither the lvt nor the standard-threshold PMOS fits the VSG window, so the row stays open.
    * - 26
      - A 300 Hz pole with fast settling in reset needs 70 to 300 Mohm a line, and the bypass charge on a small line reaches the input.
      - high

@@ -147,7 +147,7 @@ The trim search logic (`rtl/trim_search.sv`) runs the six-bit binary search of t
 | busy | out | 1 | high while a search runs |
 | done | out | 1 | high from the end of a search until the next start |
 
-Run the search at the temperature and supply where the channel will count. The step of the trim DAC per LSB is 0.0079 fC at ss_cold, 0.0112 fC at tt and 0.0147 fC at ff_hot, so a code found at one corner leaves about 30 % of the channel's offset at another, and at ff_hot code 0 sits at about 0.02 fC, where the channel counts noise (see the design notes and `trim_range_ff_hot` in `signoff/pending`).
+Run the search at the temperature and supply where the channel will count. The step of the trim DAC grows with temperature (0.0112 fC per LSB at tt, about 30 % less at ss_cold and more at ff_hot), so a code found at one corner does not hold at another (see the design notes).
 
 The logic is placed and routed on sky130hd by the stock OpenROAD flow scripts with `make flow`, which prints the detailed-route violations and the worst setup and hold slack over the slow and fast corners with a 5 % derate. The flow bench in `signoff/mitpix.toml` runs the same script, and `doc/flow.md` gives the configuration, corners and figures.
 

@@ -55,7 +55,7 @@ Attempt 2 (kept): a wide-swing telescopic cascode. The cascode is 480/1.5 um (W/
 
 Attempt 3 (not kept): a wider input device (300/1.0 um) to bring it into weak inversion, and separately the input current cut to 112 uA. The reset-level gain at ff_hot rose only to 36 dB and 40 dB, because the lower saturation voltage of the input device comes with a lower VSG, so the room left for the cascode does not grow. The wider device also raised the ENC at tt from 62 e- to 74 e- through its gate capacitance. The reset-level gain at ff_hot is therefore left open in `signoff/pending` with its best figure.
 
-Attempt 4 (not kept): the input device as a standard-VT `pfet_01v8` of the same size, to give the stack more room at the reset level (stability bench on the schematics, commit e90bcf6, outside CI). The reset-level gain rose to 73.6 dB at tt and 73.5 dB at ff_hot, but the input level fell with the larger VSG to 0.67 V at tt and 0.46 V at ss_cold. The output of the amplifier works at 0.65 to 0.74 V over the corners, so it then sat at the input level even at 1 pA (csa_headroom 9 mV at tt against 150 mV), the gain at 160 pA fell to 56.7 dB at ss_cold and the phase margin at ff_hot to 58 degrees.
+Attempt 4 (not kept): the input device as a standard-VT `pfet_01v8` of the same size (the device that case 1 of the design review had ruled out), to give the stack more room at the reset level (stability bench on the schematics, commit e90bcf6, outside CI). The reset-level gain rose to 73.6 dB at tt and 73.5 dB at ff_hot, but the input level fell with the larger VSG to 0.67 V at tt and 0.46 V at ss_cold. The output of the amplifier works at 0.65 to 0.74 V over the corners, so it then sat at the input level even at 1 pA (csa_headroom 9 mV at tt against 150 mV), the gain at 160 pA fell to 56.7 dB at ss_cold and the phase margin at ff_hot to 58 degrees.
 
 The four attempts bound the problem. With the output at its working level and 150 mV across Mf, IN must stay above about 0.9 V, so the VSG of the input device must stay below about 0.8 V at ss_cold (1.7 V). At the reset level the input device and the cascode share exactly that VSG, and they need about 0.5 V at ff_hot. A `.dc` run of single devices at 170 uA gave a VSG of 0.78 V at ss_cold and 0.43 V at ff_hot for the lvt input device (150/0.7 um), 1.25 and 1.06 V for a standard device of the same size and 1.17 and 0.95 V for one four times wider. The lvt device moves by 0.35 V between the corners, more than the 0.3 V window, and the standard device sits above it. With a PMOS input whose output resets to the input level, the reset-level gain at ff_hot is out of reach.
 
@@ -104,7 +104,7 @@ Magic extracts a capacitance between the two plates of a cap_mim_m3_1 beside the
 
 ## Operating point of one mismatch draw in the count bench
 
-In mismatch sample 5 at tt the operating point of the whole channel does not converge by Newton's method, gmin stepping or source stepping, and ngspice falls back to a transient operating point. The `.noise` run of the count bench then gives 124 uV rms at the comparator input instead of about 270 uV, so that sample's seeded input noise current is about half its proper size. Its hit counts (20 and 0) are still taken. Three attempts were made and not kept: a `.nodeset` on IN, the amplifier output and the Mf gate line; running the small-signal analyses before any reset of the deck (the first operating point fails the same way); and `itl1=1000` with 100 gmin and source steps, which switched ngspice to its older gmin stepping and made every sample fall back. The case is listed as `count_operating_point` in `signoff/pending`.
+In mismatch sample 5 at tt the operating point of the whole channel does not converge by Newton's method, gmin stepping or source stepping, and ngspice falls back to a transient operating point. The `.noise` run of the count bench then gives 124 uV rms at the comparator input instead of about 270 uV, so that sample's seeded input noise current is about half its proper size. Its hit counts (20 and 0) are still taken. Three attempts were made and not kept: a `.nodeset` on IN, the amplifier output and the Mf gate line; running the small-signal analyses before any reset of the deck (the first operating point fails the same way); and `itl1=1000` with 100 gmin and source steps, which switched ngspice to its older gmin stepping and made every sample fall back. The case was listed as `count_operating_point` in `signoff/pending`. It no longer occurs since the charge benches begin with two runs at 100 kHz that read the test capacitance: in the CI run at commit 38c6785 the operating point of sample 5 converges by true gmin stepping, as do those of samples 2, 3, 8 and 9, no run falls back to a transient, and every sample gives 270 to 274 uV at the comparator input. Which part of the change made the difference was not traced, and the row was removed.
 
 ## Test charge on the extracted core
 
