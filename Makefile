@@ -13,10 +13,14 @@ all: typical
 netlist:
 	tools/netlist.sh
 
-# Whole channel at tt: threshold and the two counts
-typical: netlist
-	signoff sim $(CONFIG) threshold --corner tt
-	signoff sim $(CONFIG) count --corner tt
+# Whole channel at tt without mismatch: draw the core, then find the
+# threshold and count the two pulse trains on the cores that the machine has
+JOBS ?= $(shell nproc)
+typical: netlist layout-gds
+	@echo "typical: threshold and counts at tt on $(JOBS) cores"
+	signoff sim -j $(JOBS) $(CONFIG) threshold count --corner tt --samples 0 --out build/typical
+	@echo "typical: results at tt (extracted core, other blocks schematic)"
+	@awk -F, 'NR > 1 { printf "typical: %-18s %-14s %s\n", $$1, $$2, $$3 }' build/typical/spec/values.csv
 
 # Every bench at every corner of the specification, failing at the end so
 # that one missed row does not hide the benches after it

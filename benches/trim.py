@@ -22,110 +22,80 @@ import transfer  # noqa: E402
 # Codes in sweep order, one falling ramp of VTHR each
 CODES = (32, 31, 16, 15, 8, 4, 2, 1, 0)
 
-# Window placement: the nominal LSB at VTHR and a half-width that covers the
-# comparator offset of a mismatch sample. A trip outside the narrow windows
-# is measured again over the wide ones.
+# Trip search. A fast pass at codes 32 and 0 places the windows, and a slow
+# pass through narrow windows measures every code. The slow ramp keeps the
+# comparator delay to about 0.03 mV of trip shift, and a 100 ns step keeps the
+# trip of each code within about 0.01 mV of its neighbours'. The fast ramp
+# trips about 0.3 mV late, which the narrow windows are moved by. A trip at
+# the edge of a window is searched again over the wide ones.
 NOMINAL_LSB_MV = 0.253
-WINDOW_MV = 5.0
-WIDE_WINDOW_MV = 24.0
+COARSE_CODES = (32, 0)
+COARSE_WINDOW_MV = 5.0
+COARSE_WIDE_WINDOW_MV = 24.0
+COARSE_RAMP_MV_PER_US = 2.0
+COARSE_LAG_MV = 0.3
+FINE_WINDOW_MV = 0.75
+FINE_WIDE_WINDOW_MV = 3.0
+FINE_RAMP_MV_PER_US = 0.25
 RESET_MV = 40.0
-RAMP_MV_PER_US = 0.25
-MAX_STEP = "400n"
+MAX_STEP = "100n"
 LEAKAGE = "60p"
-PULSE_STEP_V = 0.04
+
+# Gain pulse: a triangle of current into IN carrying exactly 1 fC
+PULSE_START_US = 1.0
+PULSE_PEAK_A = 100e-9
+PULSE_BASE_S = 20e-9
+PULSE_CHARGE_FC = 1e15 * 0.5 * PULSE_PEAK_A * PULSE_BASE_S
+PULSE_STOP_US = 5.0
+
+# Levels that the comparator block must share with the channel, in volts
+SHARED_NODES = ("icmp", "idac", "ta", "tb")
+SHARED_TOLERANCE_V = 1e-6
 
 # Trim search
 TEST_CHARGE_FC = 0.5
 PULSES = 32
 
 
-def timeline(codes, centres_mv, half_width_mv):
-    """Breakpoints (us, mV) of VTHR above the shaper output and (us, 0/1) of each trim bit.
+def timeline(codes, centres_mv, half_width_mv, rate_mv_per_us):
+    """Breakpoints (us, mV) of VTHR above the comparator input and (us, 0/1) of each trim bit.
 
-    Each segment lifts VTHR RESET_MV above the shaper output so that HIT is
-    low, changes the trim code there, and then lowers VTHR through the window
-    around the expected trip. One test pulse at mid-code follows. Every
-    breakpoint restarts the time step small, so a segment has only four.
+    Each segment lifts VTHR RESET_MV above the input so that HIT is low,
+    changes the trim code there, and then lowers VTHR through the window
+    around the expected trip. Every breakpoint restarts the time step small,
+    so a segment has only four.
     """
     vthr = [(0.0, RESET_MV)]
     bits = [[(0.0, 32 >> bit & 1)] for bit in range(dac.BITS)]
     windows = []
     now = 0.0
-    for code, centre in zip(codes + (32,), centres_mv + (None,)):
+    for code, centre in zip(codes, centres_mv):
         vthr += [(now + 0.3, RESET_MV), (now + 0.4, RESET_MV)]
         for bit in range(dac.BITS):
             level = code >> bit & 1
             if level != bits[bit][-1][1]:
                 bits[bit] += [(now + 0.3, bits[bit][-1][1]), (now + 0.4, level)]
-        if centre is None:
-            break
         top, bottom = centre + half_width_mv, centre - half_width_mv
         start = now + 1.0
-        stop = start + (top - bottom) / RAMP_MV_PER_US
+        stop = start + (top - bottom) / rate_mv_per_us
         vthr += [(start, top), (stop, bottom)]
         windows.append((code, start * 1e-6, stop * 1e-6, top, bottom))
         now = stop
-    pulse = now + 1.5
-    return vthr, bits, windows, pulse, pulse + 2.5
+    return vthr, bits, windows, now + 0.5
+
+
+def fine_centres(coarse):
+    """Expected trip of every code, on the line through the coarse trips at 32 and 0."""
+    return tuple(COARSE_LAG_MV + coarse[32] + (32 - code) / 32 * (coarse[0] - coarse[32])
+                 for code in CODES)
 
 
 def pwl_text(points, scale):
     return " ".join(f"{t:.6g}u {value * scale:.6g}" for t, value in points)
 
 
-def write_deck(folder, half_width_mv, name):
-    """Noise at the comparator input, then one transient of the whole channel."""
-    centres = tuple(-(code - 32) * NOMINAL_LSB_MV for code in CODES)
-    vthr, bits, windows, pulse, stop = timeline(CODES, centres, half_width_mv)
-    supply = float(os.environ["SIGNOFF_VDD"])
-    lines = [
-        "* Mitpix trim transfer",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT}/design/channel.spice",
-        f".param ileak={LEAKAGE}",
-        f".include {ROOT}/benches/channel_env.inc",
-        f"VTP tp_src 0 dc 0.1 ac 0 pwl(0 0.1 {pulse:.6g}u 0.1 {pulse + 0.005:.6g}u {0.1 + PULSE_STEP_V:.6g})",
-        "Iac 0 in dc 0 ac 1",
-        "VPD pd_src 0 0",
-        "VRST rst_src 0 0",
-        f"VRAMP ramp 0 pwl({pwl_text(vthr, 1e-3)})",
-        # VTHR rides on the shaper output, so the windows need to cover only
-        # the comparator and the DAC, never the offsets of the shaper stages
-        "BTH vthr_src 0 V = v(xdut.sh2) + v(ramp)",
-    ]
-    lines += [f"VT{bit} trim{bit}_src 0 pwl({pwl_text(bits[bit], supply)})" for bit in range(dac.BITS)]
-    lines += [
-        ".control",
-        "set num_threads=1",
-        # noise first, so that its plots are noise1 and noise2
-        "noise v(xdut.sh2) Iac dec 10 100 100meg",
-        "setplot noise2",
-        "let noise_v = onoise_total",
-        f"print noise_v > {name}_noise.txt",
-        # test charge per volt at TP: the response to TP over that to a current
-        # at IN, the latter read at 100 kHz from the noise run
-        "setplot noise1",
-        "let from_in = onoise_spectrum[30]/inoise_spectrum[30]",
-        'set from_in = "$&from_in"',
-        "let check_frequency = frequency[30]",
-        'set check_frequency = "$&check_frequency"',
-        "alter @Iac[acmag] = 0",
-        "alter @VTP[acmag] = 1",
-        "ac lin 1 100k 100k",
-        "let cinj_f = mag(v(xdut.sh2))/$from_in/(2*pi*100k)",
-        "let check_frequency = $check_frequency",
-        f"print cinj_f check_frequency > {name}_cinj.txt",
-        "setplot const",
-        "save v(hit) v(vthr) v(xdut.sh2) v(vbl) i(Vcal)",
-        f"tran 20n {stop:.6g}u 0 {MAX_STEP}",
-        f"wrdata {name}.data v(hit) v(vthr) v(xdut.sh2) v(vbl) i(Vcal)",
-        ".endc",
-        ".end",
-    ]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck, windows, pulse * 1e-6, stop * 1e-6
+def includes():
+    return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
 
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small", re.M)
@@ -133,9 +103,11 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep 
 
 def run_deck(folder, deck):
     log = deck.with_suffix(".log")
+    began = time.time()
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                               stderr=subprocess.STDOUT)
+    print(f"trim: {deck.name} took {time.time() - began:.1f} s", file=sys.stderr)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or ERROR.search(text):
         raise RuntimeError(f"ngspice failed on {deck.name}, see {log}")
@@ -144,36 +116,136 @@ def run_deck(folder, deck):
 
 
 def read_printed(path, name):
-    match = re.search(rf"{name}\s*=\s*(\S+)", Path(path).read_text())
+    match = re.search(rf"^\s*{name}\s*=\s*(\S+)", Path(path).read_text(), re.M)
     if not match:
         raise MeasureError(f"{path}: no {name}")
     return float(match.group(1))
 
 
-def measure(folder, half_width_mv, name):
-    """Trip offsets, baseline, test capacitance, gain and noise of this channel."""
-    deck, windows, pulse, stop = write_deck(folder, half_width_mv, name)
+def front_end(folder):
+    """Operating point, gain for 1 fC and output noise of the whole channel."""
+    common = (ROOT / "benches" / "common.inc").read_text()
+    drives = common[common.index("* global threshold"):]
+    rise, top = PULSE_START_US * 1e-6, PULSE_START_US * 1e-6 + PULSE_BASE_S / 2
+    probes = " ".join(f"v(xdut.xbody.{node})" for node in SHARED_NODES)
+    lines = [
+        "* Mitpix trim: channel operating point, gain and noise", *includes(),
+        f".include {ROOT}/design/channel.spice",
+        f".param ileak={LEAKAGE}",
+        f".include {ROOT}/benches/channel_env.inc",
+        drives,
+        "VTP tp_src 0 0.1", "VPD pd_src 0 0", "VRST rst_src 0 0",
+        "Iac 0 in dc 0 ac 1",
+        f"Iq 0 in pwl(0 0 {rise:.6g} 0 {top:.6g} {PULSE_PEAK_A:.6g} {rise + PULSE_BASE_S:.6g} 0)",
+        ".control", "set num_threads=1",
+        f"save v(xdut.sh2) v(vbl) {probes}",
+        f"tran 10n {PULSE_STOP_US:.6g}u 0 50n",
+        "wrdata front_end.data v(xdut.sh2) v(vbl)",
+        # the first point of the transient is the operating point
+        "let sh2_level = v(xdut.sh2)[0]",
+        *[f"let {node}_level = v(xdut.xbody.{node})[0]" for node in SHARED_NODES],
+        "print sh2_level " + " ".join(f"{node}_level" for node in SHARED_NODES) + " > front_end_levels.txt",
+        # the save list would leave the noise run no vectors
+        "delete all",
+        "noise v(xdut.sh2) Iac dec 10 100 100meg",
+        "setplot noise2",
+        "let noise_v = onoise_total",
+        "print noise_v > front_end_noise.txt",
+        ".endc", ".end", "",
+    ]
+    deck = folder / "front_end.sp"
+    deck.write_text("\n".join(lines))
     run_deck(folder, deck)
-    times, (hit, vthr, shaper, vbl, calibration) = read_wrdata(folder / f"{name}.data", 5)
-    supply = float(os.environ["SIGNOFF_VDD"])
-    offsets = transfer.trip_offsets(times, hit, vthr, shaper, windows, supply)
-    spare = -transfer.injected_charge(times, calibration, transfer.CAL_RAMP_END)
-    cinj = read_printed(folder / f"{name}_cinj.txt", "cinj_f")
-    if abs(read_printed(folder / f"{name}_cinj.txt", "check_frequency") / 1e5 - 1) > 1e-6:
-        raise MeasureError("the test charge was not read at 100 kHz")
-    height, before = transfer.pulse_height(times, shaper, (pulse - 1e-6, pulse), (pulse, stop))
+
+    times, (shaper, vbl) = read_wrdata(folder / "front_end.data", 2)
+    pulse, stop = PULSE_START_US * 1e-6, PULSE_STOP_US * 1e-6
+    height, before = transfer.pulse_height(times, shaper, (0.2e-6, pulse), (pulse, stop))
     peak_time = max((v, t) for t, v in zip(times, shaper) if pulse <= t <= stop)[1] - pulse
-    # the shaper output before the first step of VTHR, which couples into it
-    baseline = transfer.mean_between(times, [s - v for s, v in zip(shaper, vbl)], 0.02e-6, 0.25e-6)
+    baseline = transfer.mean_between(times, [s - v for s, v in zip(shaper, vbl)], 0.2e-6, pulse)
+    levels_file = folder / "front_end_levels.txt"
     return {
-        "trip_offsets_mv": offsets,
+        "sh2_level_v": read_printed(levels_file, "sh2_level"),
+        "shared_v": {node: read_printed(levels_file, f"{node}_level") for node in SHARED_NODES},
         "baseline_mv": 1e3 * baseline,
         "peaking_us": 1e6 * peak_time,
-        "cinj_ff": 1e15 * cinj,
-        "spare_unit_ff": 1e15 * spare,
-        "gain_mv_per_fc": 1e3 * height / (1e15 * cinj * PULSE_STEP_V),
-        "noise_mv": 1e3 * read_printed(folder / f"{name}_noise.txt", "noise_v"),
+        "gain_mv_per_fc": 1e3 * height / PULSE_CHARGE_FC,
+        "noise_mv": 1e3 * read_printed(folder / "front_end_noise.txt", "noise_v"),
     }
+
+
+def comparator_deck(folder, codes, centres, half_width_mv, rate_mv_per_us, sh2_level, name):
+    """Bias, comparator and DAC of the channel, their input driven through VTHR-relative ramps.
+
+    The three blocks come first in the channel body, so with the same seed
+    they draw the same mismatch here as in the channel. The operating point at
+    the channel's own input level shows it.
+    """
+    ramp, bits, windows, stop = timeline(codes, centres, half_width_mv, rate_mv_per_us)
+    supply = float(os.environ["SIGNOFF_VDD"])
+    vthr = held_levels()["vthr_level"]
+    inputs = [(time, vthr - value * 1e-3) for time, value in ramp]
+    lines = [
+        "* Mitpix trim: comparator and DAC transfer", *includes(),
+        "VDD vdd 0 {vdd}", "VPD pd_src 0 0", "RPD pd_src pd 1k", "VRST rst_src 0 0", "RRST rst_src rst 1k",
+        f"VTHS vthr_src 0 {vthr:.9g}", "RVTH vthr_src vthr 1k",
+        f"VIN inp_src 0 dc {sh2_level:.9g} pwl({pwl_text(inputs, 1)})", "RIN inp_src inp 1k",
+        "xbias vdd 0 pd icsa icas ish1 ish2 icmp idac iaon bias",
+        "xcomparator vdd 0 inp vthr hit ta tb icmp pd rst comparator",
+        "xtrim vdd 0 idac trim0 trim1 trim2 trim3 trim4 trim5 ta tb trim_dac",
+        "Cw_icmp icmp 0 8f", "Cw_idac idac 0 8f", "Cw_sh2 inp 0 8f", "Cw_ta ta 0 5f", "Cw_tb tb 0 5f",
+        "Rcsa icsa 0 1meg", "Rcas icas 0 1meg", "Rsh1 ish1 0 1meg", "Rsh2 ish2 0 1meg", "Raon iaon 0 1meg",
+        "Chit hit 0 5f",
+    ]
+    lines += [f"VT{bit} trim{bit}_src 0 pwl({pwl_text(bits[bit], supply)})" for bit in range(dac.BITS)]
+    lines += [f"RT{bit} trim{bit}_src trim{bit} 1k" for bit in range(dac.BITS)]
+    lines += [
+        ".control", "set num_threads=1",
+        "op",
+        *[f"let {node}_level = v({node})" for node in SHARED_NODES],
+        "print " + " ".join(f"{node}_level" for node in SHARED_NODES) + f" > {name}_levels.txt",
+        "save v(hit) v(vthr) v(inp)",
+        f"tran 20n {stop:.6g}u 0 {MAX_STEP}",
+        f"wrdata {name}.data v(hit) v(vthr) v(inp)",
+        ".endc", ".end", "",
+    ]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines))
+    return deck, windows
+
+
+def trip_pass(folder, codes, centres, half_width_mv, rate_mv_per_us, front, name):
+    """Trip offsets of one pass, VTHR less the comparator input where HIT rises."""
+    deck, windows = comparator_deck(folder, codes, centres, half_width_mv, rate_mv_per_us,
+                                    front["sh2_level_v"], name)
+    run_deck(folder, deck)
+    for node in SHARED_NODES:
+        level = read_printed(folder / f"{name}_levels.txt", f"{node}_level")
+        if abs(level - front["shared_v"][node]) > SHARED_TOLERANCE_V:
+            raise RuntimeError(f"{node} is {level:.6f} V in the comparator block and "
+                               f"{front['shared_v'][node]:.6f} V in the channel, so the block "
+                               "does not carry the channel's mismatch")
+    times, (hit, vthr, inp) = read_wrdata(folder / f"{name}.data", 3)
+    supply = float(os.environ["SIGNOFF_VDD"])
+    return transfer.trip_offsets(times, hit, vthr, inp, windows, supply)
+
+
+def trip_levels(folder, front):
+    """Trip offsets of the comparator against TRIM, from a fast and a slow pass."""
+    nominal = tuple(-(code - 32) * NOMINAL_LSB_MV for code in COARSE_CODES)
+    try:
+        coarse = trip_pass(folder, COARSE_CODES, nominal, COARSE_WINDOW_MV, COARSE_RAMP_MV_PER_US,
+                           front, "coarse")
+    except MeasureError as error:
+        print(f"trim: {error}; sweeping the wide windows", file=sys.stderr)
+        coarse = trip_pass(folder, COARSE_CODES, nominal, COARSE_WIDE_WINDOW_MV,
+                           COARSE_RAMP_MV_PER_US, front, "coarse_wide")
+    centres = fine_centres(coarse)
+    try:
+        return trip_pass(folder, CODES, centres, FINE_WINDOW_MV, FINE_RAMP_MV_PER_US, front, "transfer")
+    except MeasureError as error:
+        print(f"trim: {error}; sweeping the wide windows", file=sys.stderr)
+        return trip_pass(folder, CODES, centres, FINE_WIDE_WINDOW_MV, FINE_RAMP_MV_PER_US, front,
+                         "transfer_wide")
 
 
 def transistor_threshold(folder):
@@ -213,12 +285,22 @@ def transistor_threshold(folder):
     return float(match.group(1))
 
 
+def held_levels():
+    """VTHR and VBL as the benches hold them, in volts."""
+    text = (ROOT / "benches" / "channel_env.inc").read_text()
+    levels = {}
+    for name in ("vthr_level", "vbl_level"):
+        match = re.search(rf"^\.param {name}=(\S+)", text, re.M)
+        if not match:
+            raise MeasureError(f"channel_env.inc holds no {name}")
+        levels[name] = float(match.group(1))
+    return levels
+
+
 def global_threshold_mv():
     """VTHR above VBL, as the benches hold it."""
-    text = (ROOT / "benches" / "channel_env.inc").read_text()
-    vthr = float(re.search(r"\.param vthr_level=(\S+)", text).group(1))
-    vbl = float(re.search(r"\.param vbl_level=(\S+)", text).group(1))
-    return 1e3 * (vthr - vbl)
+    levels = held_levels()
+    return 1e3 * (levels["vthr_level"] - levels["vbl_level"])
 
 
 def main():
@@ -230,12 +312,13 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     began = time.time()
 
-    # measure the trip levels, over the wide windows if a trip falls outside
-    try:
-        figures = measure(folder, WINDOW_MV, "transfer")
-    except MeasureError as error:
-        print(f"trim: {error}; sweeping the wide windows", file=sys.stderr)
-        figures = measure(folder, WIDE_WINDOW_MV, "transfer_wide")
+    # operating point, gain and noise of the whole channel
+    print("trim: channel operating point, gain and noise", file=sys.stderr)
+    figures = front_end(folder)
+
+    # trip levels of the comparator block
+    print("trim: comparator trip levels against TRIM", file=sys.stderr)
+    figures["trip_offsets_mv"] = trip_levels(folder, figures)
 
     levels = channel.threshold_levels(global_threshold_mv(), figures["baseline_mv"],
                                       figures["trip_offsets_mv"])
@@ -253,8 +336,7 @@ def main():
         "seed": seed, "baseline_mv": figures["baseline_mv"],
         "levels_mv": {str(code): levels[code] for code in sorted(levels)},
         "trip_offsets_mv": {str(code): value for code, value in sorted(figures["trip_offsets_mv"].items())},
-        "gain_mv_per_fc": gain, "noise_mv": noise, "cinj_ff": figures["cinj_ff"],
-        "spare_unit_ff": figures["spare_unit_ff"],
+        "gain_mv_per_fc": gain, "noise_mv": noise, "peaking_us": figures["peaking_us"],
         "code_before": 32, "threshold_before_e": before,
         "final_code": final, "threshold_after_e": after,
         "search": steps,
@@ -270,8 +352,6 @@ def main():
     print(f"carry_error_lsb = {max(abs(e) for e in carries.values()) / abs(lsb):.3f}")
     print(f"gain_mv_per_fc = {gain:.3f}")
     print(f"noise_e = {noise / gain * channel.ELECTRONS_PER_FC:.1f}")
-    print(f"cinj_ff = {figures['cinj_ff']:.3f}")
-    print(f"spare_unit_ff = {figures['spare_unit_ff']:.3f}")
     if options.check:
         hysteresis, rise, fall, trip_level = fit_model.comparator(folder)
         dynamic = 1e3 * fit_model.dynamic_offset(folder, figures["peaking_us"], trip_level)
