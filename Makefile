@@ -101,7 +101,7 @@ MC_RUNS := build/signoff/mitpix.mc
 mc: netlist
 	@status=0; \
 	signoff sim -j 2 $(CONFIG) offsets --corner tt --out $(MC_NOMINAL) || status=1; \
-	signoff sim -j 2 $(CONFIG) offsets threshold count --corner tt --samples $(MC_SAMPLES) --out $(MC_RUNS) || status=1; \
+	signoff sim -j 2 $(CONFIG) offsets threshold count_pair --corner tt --samples $(MC_SAMPLES) --out $(MC_RUNS) || status=1; \
 	$(PYTHON) tools/mismatch.py $(MC_NOMINAL) $(MC_RUNS) --seed $(SEED) || status=1; \
 	exit $$status
 

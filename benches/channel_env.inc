@@ -41,11 +41,14 @@ RTP tp_src tp 50
 RPD pd_src pd {rpin}
 RRST rst_src rst {rpin}
 
-* the channel
-xdut in tp hit vthr vbl trim5 trim4 trim3 trim2 trim1 trim0 pd rst vdd 0 channel
-
-* Spare test capacitor unit, the kit's device alone, whose value the model
-* bench prints beside the channel's own test capacitance. It is placed after
-* the channel so that it takes none of the channel's mismatch draws.
+* Spare test capacitor unit, the kit's device alone. The model bench prints
+* its value beside the channel's own test capacitance, which the extraction
+* makes larger. It draws mismatch ahead of the channel, so the comparator
+* block of the trim bench carries the same unit first. Moving it after the
+* channel made the operating point of the count bench's noise run fall back
+* to a transient one.
 Vcal cal_src 0 pwl(0 0 10n 0 110n 1)
 xcal cal_src 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
+
+* the channel
+xdut in tp hit vthr vbl trim5 trim4 trim3 trim2 trim1 trim0 pd rst vdd 0 channel

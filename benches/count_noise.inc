@@ -31,15 +31,14 @@ let cinj_value = $from_tp/mag(v(xdut.sh2))/(2*pi*100k)
 let cinj_ff = cinj_value*1e15
 print cinj_ff
 set cinj_value = "$&cinj_value"
-alterparam cinj = $cinj_value
-reset
 
 * output noise of the channel at the comparator input
 noise v(xdut.sh2) VTP dec 20 1k 100meg
 let output_rms = onoise_total
 set output_rms = "$&output_rms"
 
-* transimpedance from IN to the comparator input
+* transimpedance from IN to the comparator input, Icharge being the only
+* AC source left on
 ac dec 20 1k 100meg
 let z2 = mag(v(xdut.sh2))^2
 let f = real(frequency)
@@ -55,6 +54,11 @@ end
 let density = $output_rms^2/area
 let sigma = sqrt(density/(2*noise_step))
 echo "noise: output $output_rms V rms, input current $&density A2/Hz, sigma $&sigma A"
+
+* Both parameters are set before one reset. The operating point after a
+* reset of the whole channel can fail to converge and fall back to a
+* transient one, so every small-signal run comes before it.
+alterparam cinj = $cinj_value
 alterparam noise_sigma = $&sigma
 reset
 setplot const

@@ -228,7 +228,10 @@ def dynamic_offset(folder, peaking_us, trip_level, name="comparator_pulse"):
 
 
 def transistor_pulse(folder, cinj):
-    """Whole channel, one test pulse: its charge from the spare unit, its peak at the comparator input."""
+    """Whole channel, one test pulse: its charge from the channel's own test capacitance, its peak at the comparator input.
+
+    The spare unit of the bench environment is integrated too, and only printed.
+    """
     pulse_time = 2e-6
     tp = f"VTP tp_src 0 pwl(0 0.1 2u 0.1 2.005u {0.1 + PULSE_STEP_V:.6g})"
     control = [".control", "set num_threads=1",

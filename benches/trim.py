@@ -26,8 +26,9 @@ CODES = (32, 31, 16, 15, 8, 4, 2, 1, 0)
 # pass through narrow windows measures every code. The slow ramp keeps the
 # comparator delay to about 0.03 mV of trip shift, and a 100 ns step keeps the
 # trip of each code within about 0.01 mV of its neighbours'. The fast ramp
-# trips about 0.3 mV late, which the narrow windows are moved by. A trip at
-# the edge of a window is searched again over the wide ones.
+# trips about 0.3 mV late, which the narrow windows are moved by. Where a
+# trip misses its narrow window, every code is placed by a fast ramp of its
+# own, and the slow pass is repeated there, over wide windows if need be.
 NOMINAL_LSB_MV = 0.253
 COARSE_CODES = (32, 0)
 COARSE_WINDOW_MV = 5.0
@@ -176,9 +177,10 @@ def front_end(folder):
 def comparator_deck(folder, codes, centres, half_width_mv, rate_mv_per_us, sh2_level, name):
     """Bias, comparator and DAC of the channel, their input driven through VTHR-relative ramps.
 
-    The three blocks come first in the channel body, so with the same seed
-    they draw the same mismatch here as in the channel. The operating point at
-    the channel's own input level shows it.
+    The three blocks come first in the channel body, right after the spare
+    test unit of the bench environment, so with the same seed they draw the
+    same mismatch here as in the channel. The operating point at the
+    channel's own input level shows it.
     """
     ramp, bits, windows, stop = timeline(codes, centres, half_width_mv, rate_mv_per_us)
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -189,6 +191,8 @@ def comparator_deck(folder, codes, centres, half_width_mv, rate_mv_per_us, sh2_l
         "VDD vdd 0 {vdd}", "VPD pd_src 0 0", "RPD pd_src pd 1k", "VRST rst_src 0 0", "RRST rst_src rst 1k",
         f"VTHS vthr_src 0 {vthr:.9g}", "RVTH vthr_src vthr 1k",
         f"VIN inp_src 0 dc {sh2_level:.9g} pwl({pwl_text(inputs, 1)})", "RIN inp_src inp 1k",
+        # the spare test unit of the bench environment comes before the channel there
+        "Vcal cal_src 0 0", "xcal cal_src 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4",
         "xbias vdd 0 pd icsa icas ish1 ish2 icmp idac iaon bias",
         "xcomparator vdd 0 inp vthr hit ta tb icmp pd rst comparator",
         "xtrim vdd 0 idac trim0 trim1 trim2 trim3 trim4 trim5 ta tb trim_dac",
@@ -231,17 +235,29 @@ def trip_pass(folder, codes, centres, half_width_mv, rate_mv_per_us, front, name
 
 def trip_levels(folder, front):
     """Trip offsets of the comparator against TRIM, from a fast and a slow pass."""
-    nominal = tuple(-(code - 32) * NOMINAL_LSB_MV for code in COARSE_CODES)
+    def nominal(codes):
+        return tuple(-(code - 32) * NOMINAL_LSB_MV for code in codes)
+
     try:
-        coarse = trip_pass(folder, COARSE_CODES, nominal, COARSE_WINDOW_MV, COARSE_RAMP_MV_PER_US,
-                           front, "coarse")
+        coarse = trip_pass(folder, COARSE_CODES, nominal(COARSE_CODES), COARSE_WINDOW_MV,
+                           COARSE_RAMP_MV_PER_US, front, "coarse")
     except MeasureError as error:
         print(f"trim: {error}; sweeping the wide windows", file=sys.stderr)
-        coarse = trip_pass(folder, COARSE_CODES, nominal, COARSE_WIDE_WINDOW_MV,
+        coarse = trip_pass(folder, COARSE_CODES, nominal(COARSE_CODES), COARSE_WIDE_WINDOW_MV,
                            COARSE_RAMP_MV_PER_US, front, "coarse_wide")
-    centres = fine_centres(coarse)
     try:
-        return trip_pass(folder, CODES, centres, FINE_WINDOW_MV, FINE_RAMP_MV_PER_US, front, "transfer")
+        return trip_pass(folder, CODES, fine_centres(coarse), FINE_WINDOW_MV, FINE_RAMP_MV_PER_US,
+                         front, "transfer")
+    except MeasureError as error:
+        print(f"trim: {error}; placing every code by a fast ramp of its own", file=sys.stderr)
+
+    # A transfer far from a line (a bit of the wrong sign) needs every code placed alone
+    every = trip_pass(folder, CODES, nominal(CODES), COARSE_WIDE_WINDOW_MV, COARSE_RAMP_MV_PER_US,
+                      front, "coarse_every")
+    centres = tuple(COARSE_LAG_MV + every[code] for code in CODES)
+    try:
+        return trip_pass(folder, CODES, centres, FINE_WINDOW_MV, FINE_RAMP_MV_PER_US, front,
+                         "transfer_placed")
     except MeasureError as error:
         print(f"trim: {error}; sweeping the wide windows", file=sys.stderr)
         return trip_pass(folder, CODES, centres, FINE_WIDE_WINDOW_MV, FINE_RAMP_MV_PER_US, front,

@@ -6,7 +6,8 @@
 .subckt channel_body IN TP HIT VTHR VBL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PD RST VDD VSS CSAOUT SUM SH1 SH2
 * Keep the bias, comparator and trim DAC first and in this order. Mismatch is
 * drawn instance by instance, so a block run of these three with the same
-* seed then carries the channel's own draws (trim bench).
+* seed, after the same devices ahead of the channel, then carries the
+* channel's own draws (trim bench).
 xbias VDD VSS PD ICSA ICAS ISH1 ISH2 ICMP IDAC IAON bias
 xcomparator VDD VSS SH2 VTHR HIT TA TB ICMP PD RST comparator
 xtrim VDD VSS IDAC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TA TB trim_dac

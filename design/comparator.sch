@@ -502,7 +502,7 @@ N 340 20 580 20 {lab=TAIL}
 N 580 20 580 -10 {lab=TAIL}
 C {devices/lab_wire.sym} 400 20 0 0 {name=l7 sig_type=std_logic lab=TAIL}
 N 480 20 480 90 {lab=TAIL}
-T {20 um2 for 0.8 mV offset,
+T {20 um2, 0.8 mV rms of pair Vt mismatch,
 wide for weak-inversion gm} 360 -150 0 0 0.2 0.2 {}
 N 480 120 480 150 {lab=VSS}
 N 480 150 480 170 {lab=VSS}
@@ -579,7 +579,7 @@ N 1420 -270 1500 -270 {lab=PD}
 N 1500 -380 1500 -270 {lab=PD}
 N 1500 -270 1560 -270 {lab=PD}
 N 1560 -270 1560 -200 {lab=PD}
-T {lvt leaks 0.6 uA/um at L=0.35 ff hot, so L=0.75} 1440 -440 0 0 0.2 0.2 {}
+T {lvt leaks 0.27 uA/um at L=0.35 ff hot, 7 nA/um at L=0.75} 1440 -440 0 0 0.2 0.2 {}
 N 1120 0 1260 0 {lab=SECOND}
 C {devices/lab_wire.sym} 1220 0 0 0 {name=l24 sig_type=std_logic lab=SECOND}
 N 1300 -80 1300 -110 {lab=VDD}

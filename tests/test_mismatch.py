@@ -28,9 +28,7 @@ def make_runs(root, seeds=(1,), sample="levels_sample.txt"):
     for seed in seeds:
         place(sample, mismatch.run_folder(runs, "offsets", f"tt_sample_{seed}"), "levels.txt")
         place("threshold_run.log", mismatch.run_folder(runs, "threshold", f"tt_sample_{seed}"), "run.log")
-        place("count_hits_1fc.log", mismatch.run_folder(runs, "count", f"tt_qin_1.0_sample_{seed}"), "post.log")
-        place("count_hits_quarter_fc.log", mismatch.run_folder(runs, "count", f"tt_qin_0.25_sample_{seed}"),
-              "post.log")
+        place("count_pair_hits.log", mismatch.run_folder(runs, "count_pair", f"tt_sample_{seed}"), "post.log")
     return nominal, runs
 
 
@@ -136,7 +134,7 @@ def test_spread_does_not_depend_on_the_seed_order(tmp_path, capsys):
 
 def test_missing_count_run_fails(tmp_path, capsys):
     nominal, runs = make_runs(str(tmp_path), seeds=(1,))
-    shutil.rmtree(mismatch.run_folder(runs, "count", "tt_qin_0.25_sample_1"))
+    shutil.rmtree(mismatch.run_folder(runs, "count_pair", "tt_sample_1"))
     assert mismatch.main([nominal, runs, "--seed", "1"]) == 1
     assert "no such file" in capsys.readouterr().out
 

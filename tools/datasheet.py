@@ -843,8 +843,11 @@ def gain_and_threshold(sheet, noise):
 def test_capacitance(sheet, noise):
     sheet.add("## Test capacitance", "",
               "TP drives one 3.4 um MIM unit, whose value follows the capacitor corner. Each "
-              "charge bench measures the charge of a spare unit in its own deck and sizes the TP "
-              "step from it. You must do the same when you inject a known charge.", "")
+              "charge bench reads the test capacitance of the channel itself, as the ratio at "
+              "100 kHz of the response at the comparator input to TP and to a current into IN, "
+              "and sizes the TP step from it. On the extracted core it is about 7 % above the "
+              "kit's unit alone, because Magic extracts the capacitance between the plates. "
+              "Size your own TP steps from the table below.", "")
     sheet.table(["Corner", "Test capacitance (fF)", "TP step for 1 fC (mV)"],
                 [[c, f"{noise[c]['cinj_ff']:.2f}", f"{1000 / noise[c]['cinj_ff']:.1f}"]
                  for c in CORNERS])
@@ -857,10 +860,12 @@ def trim(sheet, samples):
     spread = dispersion(draws)
     lsb, steps = dac_steps(nominal["levels_mv"])
     sheet.add("## Threshold dispersion and trim", "",
-              f"Each of {len(draws)} mismatch samples at tt has its DC trip point measured "
-              "against TRIM on the transistors, and the model runs the binary search of the trim "
-              "code on that transfer at the common 0.5 fC threshold. The dispersion is the rms "
-              "spread of the thresholds about their mean.", "")
+              f"In each of {len(draws)} mismatch samples at tt the baseline at the comparator "
+              "input comes from the operating point of the whole channel, and the trip level of "
+              "the comparator against TRIM from slow ramps on a block run of the bias, the "
+              "comparator and the trim DAC, which carries the same mismatch draws. The model runs "
+              "the binary search of the trim code on that transfer at the common 0.5 fC "
+              "threshold. The dispersion is the rms spread of the thresholds about their mean.", "")
     sheet.table(["", "Mean (e-)", "Dispersion (e- rms)", "Limit"],
                 [["Before trim, code 32", f"{spread['before_mean']:.0f}",
                   f"{spread['before_rms']:.1f}", ""],

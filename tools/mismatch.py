@@ -95,9 +95,9 @@ def report_seed(nominal, runs, seed, offsets_only):
         threshold_log = os.path.join(run_folder(runs, "threshold", f"tt_sample_{seed}"), "run.log")
         for name in ("threshold_fc", "threshold_code0_fc", "threshold_code63_fc"):
             figures[name] = find_figure(threshold_log, name)
-        for row, charge in (("hits_1fc", "1.0"), ("hits_quarter_fc", "0.25")):
-            post_log = os.path.join(run_folder(runs, "count", f"tt_qin_{charge}_sample_{seed}"), "post.log")
-            figures[row] = find_figure(post_log, "hits")
+        post_log = os.path.join(run_folder(runs, "count_pair", f"tt_sample_{seed}"), "post.log")
+        for row in ("hits_1fc", "hits_quarter_fc"):
+            figures[row] = find_figure(post_log, row)
     sample = read_levels(os.path.join(run_folder(runs, "offsets", f"tt_sample_{seed}"), "levels.txt"))
     figures.update(block_offsets(nominal, sample))
     for name, value in figures.items():
