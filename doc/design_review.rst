@@ -215,3 +215,33 @@ The wide-swing amplifier was reviewed after it was built, by a reviewer who had 
      - low
      - Not fixed. The charge settles before RST falls at every corner.
      - ``wake``: every wake row met. Listed as ``pd_hold`` in ``signoff/pending``.
+
+Review of the drawn channel
+---------------------------
+
+The channel as landed with its drawn core, model, trim and logic was reviewed by one designer who had no part in it, by reading the netlists, benches and notes and by simulating with ``signoff sim``, and a second reader compared the documents with the runs. A later review of the plan changed for the wake recomputed the CPU budget. The cases below are those of the CI time and of the documents that do not depend on the wake. The other cases of these two reviews (the wake, the hold of IN in power-down, the trim over temperature and the count rate) are not entered yet, because the parts that answer them are not built, and their rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 38
+     - CI time. The whole of ``.ci/run`` needed more than 200 CPU-minutes (29 minutes alone on 8 cores, 37 minutes with other simulations beside it), mostly in the 200 trim samples (73 CPU-minutes, one whole-channel transient a sample) and the 24 count runs under mismatch. On a machine with 2 cores it would pass the 2-hour limit.
+     - high
+     - The trim bench takes the baseline from the channel's operating point and the trip levels from block runs of the bias, the comparator and the trim DAC that carry the channel's own mismatch draws. The mismatch count rows send both charges in one run. The count noise is held for 50 ns instead of 10 ns, with the time step held to the same 50 ns. ``.ci/run`` prints its CPU time and a table by bench.
+     - ``.ci/run`` in a clean clone with an empty HOME at commit 5937a54: 103.5 CPU-minutes, 16.7 minutes on 8 cores, every locked row unchanged (trim 32.6, ``count_pair`` 33.1, count 8.5 CPU-minutes). The block trip levels lie within 0.044 mV of the whole-channel transient in five runs (design notes).
+   * - 39
+     - Documents. The README calls the channel a hard macro while only the core is drawn; ``doc/results.md`` labels extracted runs "schematic"; the seed-1 figures of ``doc/mismatch.md`` came from a netlist that is not in the repository; two comparator labels contradict the measured offset (0.8 mV against 1.5 mV rms) and leakage (0.6 uA/um against 0.27 uA/um); the docstring of the model bench says the pulse charge comes from the spare unit; the datasheet says the charge benches use a spare unit. The README also says that the channel runs over the whole range while the wake fails at ff_hot, and the notes say that the wake rows pass at every corner.
+     - medium
+     - Each corrected, but for the two statements on the wake, which wait for the wake to be mended. The view column of ``doc/results.md`` follows the configuration. ``make mc SEED=1`` and the ten-seed spread ran again from netlists made by ``make netlist``. The schematic pictures are rendered by ``tools/schematic_png.py``.
+     - Read against the CI run at commit 5937a54 and the runs named in ``doc/mismatch.md``. The leakage label was checked with one operating point of a ``pfet_01v8_lvt`` at ff, 1.9 V, 70 C: 0.268 uA/um at L = 0.35 um and 7.2 nA/um at L = 0.75 um. The wake statements are not corrected yet.
+   * - 42
+     - CPU time. With the trim from block DC runs (at least 5.6 s of model loading a sample), a single-pulse wake bench, new rate runs and the rest of CI, the whole comes to at least 161 CPU-minutes before any new fault.
+     - high
+     - Both charges of the mismatch count rows in one transient a sample and the CPU table printed by ``.ci/run``. The trip levels come from ramps on the block, not ``.dc`` points, which fail on the block as on the channel. The single-pulse wake bench and the rate runs are not built yet.
+     - ``.ci/run`` at commit 5937a54: 103.5 CPU-minutes, which leaves 46.5 for the wake and rate benches. A trim sample took 10.3 s on average (the kit's models load in about 1 s a run at these circuit sizes, not 5.6 s).

@@ -114,22 +114,22 @@ def test_signoff_dir_wins_over_cwd(tmp_path):
 
 # sampling
 
-def test_later_sample_wins(tmp_path):
+def sample_twice(tmp_path, pid, first, second):
     records = {}
-    make_process(tmp_path, 60, utime=100, stime=10)
-    cpu_usage.sample(str(tmp_path), records)
-    make_process(tmp_path, 60, utime=400, stime=30)
-    cpu_usage.sample(str(tmp_path), records)
+    for counts in (first, second):
+        make_process(tmp_path, pid, **counts)
+        cpu_usage.sample(str(tmp_path), records)
+    return records
+
+
+def test_later_sample_wins(tmp_path):
+    records = sample_twice(tmp_path, 60, dict(utime=100, stime=10), dict(utime=400, stime=30))
     assert list(records) == [(60, 5000)]
     assert records[(60, 5000)]["cpu"] == 430 / TICK
 
 
 def test_reused_pid_gives_two_records(tmp_path):
-    records = {}
-    make_process(tmp_path, 70, utime=100, starttime=1000)
-    cpu_usage.sample(str(tmp_path), records)
-    make_process(tmp_path, 70, utime=40, starttime=8000)
-    cpu_usage.sample(str(tmp_path), records)
+    records = sample_twice(tmp_path, 70, dict(utime=100, starttime=1000), dict(utime=40, starttime=8000))
     assert {key: record["cpu"] for key, record in records.items()} == {(70, 1000): 100 / TICK, (70, 8000): 40 / TICK}
 
 

@@ -717,8 +717,10 @@ def noise_figures(channel):
 
 def describe(sheet):
     sheet.add("## Description", "",
-              "Mitpix is one photon-counting channel of a hybrid X-ray imager, a SKY130 hard macro "
-              "for 1 mm pixels. Holes from a bump-bonded silicon pixel enter a charge amplifier "
+              "Mitpix is one photon-counting channel of a hybrid X-ray imager with 1 mm pixels, "
+              "on SKY130. Only its core (the charge amplifier and the first shaper stage) is drawn "
+              "so far. The other blocks are schematics, so the channel is not yet a hard macro. "
+              "Holes from a bump-bonded silicon pixel enter a charge amplifier "
               "whose feedback MOSFET is biased by a replica, so that the continuous reset adapts "
               "to the detector leakage. A copy of the feedback MOSFET and of Cf, twenty times "
               "larger, feeds the first shaper stage with twenty times the input current, which "

@@ -1,6 +1,6 @@
 # Mitpix
 
-Mitpix is a SKY130 hard macro for one photon-counting channel of a hybrid X-ray imager with 1 mm pixels. Holes from a bump-bonded silicon pixel (700 fF, with 200 fF of bond and pad, leaking 1 to 60 pA) enter a charge amplifier with a self-adaptive continuous reset. The amplifier is a wide-swing telescopic cascode, whose cascode gate follows a replica of the cascode so that the input device keeps about 0.33 V at every corner, and the gate lines of its load and cascode are filtered below 300 Hz by long MOS resistors in weak inversion. An N = 20 copy of the feedback MOSFET and of Cf drives the first shaper stage with 20 times the input current, which gives current gain and pole-zero cancellation with no tuning. A second stage completes a CR-RC2 shaper of 1 us peaking, and a continuous-time comparator with a 6-bit trim DAC turns each pulse above the global threshold into a HIT pulse for the pixel counter. The channel runs from 1.7 to 1.9 V over -40 to 70 C and sleeps between frames.
+Mitpix is one photon-counting channel of a hybrid X-ray imager with 1 mm pixels, on SKY130, meant to become a hard macro. So far only its core (the charge amplifier and the first shaper stage) is drawn, checked and extracted. The second shaper stage, the comparator, the trim DAC and the bias are schematics, and the channel has no layout of its own yet. Holes from a bump-bonded silicon pixel (700 fF, with 200 fF of bond and pad, leaking 1 to 60 pA) enter a charge amplifier with a self-adaptive continuous reset. The amplifier is a wide-swing telescopic cascode, whose cascode gate follows a replica of the cascode so that the input device keeps about 0.33 V at every corner, and the gate lines of its load and cascode are filtered below 300 Hz by long MOS resistors in weak inversion. An N = 20 copy of the feedback MOSFET and of Cf drives the first shaper stage with 20 times the input current, which gives current gain and pole-zero cancellation with no tuning. A second stage completes a CR-RC2 shaper of 1 us peaking, and a continuous-time comparator with a 6-bit trim DAC turns each pulse above the global threshold into a HIT pulse for the pixel counter. The channel runs from 1.7 to 1.9 V over -40 to 70 C and sleeps between frames.
 
 ```
             VDD  PD RST                     VBL        VTHR   TRIM[5:0]
@@ -17,7 +17,7 @@ Mitpix is a SKY130 hard macro for one photon-counting channel of a hybrid X-ray 
 
 ## Results
 
-Every figure below is from the sign-off runs `signoff run signoff/core.toml` and `signoff run signoff/mitpix.toml` (`make signoff`) at commit 56f4cb7 (the mitpix run is labelled 56f4cb7-dirty, because the README and the unit tests, which no run reads, were being edited while it ran). In both runs the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. Every charge bench reads the test capacitance of the channel itself, so a 1 fC pulse is 1 fC into IN. The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run) gives every figure with its plots and its tag (model, schematic or extracted), and `doc/results.md` every corner and point. Rows that the specification gives at tt alone say so and why. A row marked open is listed, with its reason, in `signoff/pending`. That `make signoff` took 42 minutes on 8 cores, of which the 200 trim samples took 73 CPU-minutes and the 24 count runs with mismatch about 54. The later CI runs took about 30 minutes in all (see below and `ci_time` in `signoff/pending`).
+Every figure below is from the sign-off runs `signoff run signoff/core.toml` and `signoff run signoff/mitpix.toml` (`make signoff`) at commit 5937a54, run by `.ci/run` in a clean clone with an empty HOME. In both runs the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. Every charge bench reads the test capacitance of the channel itself, so a 1 fC pulse is 1 fC into IN. The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run) gives every figure with its plots and its tag (model, schematic or extracted), and `doc/results.md` every corner and point. Rows that the specification gives at tt alone say so and why. A row marked open is listed, with its reason, in `signoff/pending`. The whole of that CI run took 16.7 minutes on 8 cores and 103.5 CPU-minutes (see below).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run and netlist | Status |
 |---|---|---|---|---|---|---|
@@ -35,10 +35,10 @@ Every figure below is from the sign-off runs `signoff run signoff/core.toml` and
 | Second shaper stage phase margin | at least 60 deg | 81.9 | 109.5 | 64.0 | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Bias start-up | at most 5 us | 1.26 us | 1.81 us | 0.86 us | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Model peak for 1 fC against the transistors (the specification's row at tt, a project row at every corner) | at most 5 % | 1.29 % | 1.03 % | 0.97 % | `mitpix.toml`, model from block runs against the extracted core | met |
-| Threshold dispersion after trim, 200 mismatch samples (tt only, mismatch is drawn where the threshold is set) | at most 100 e- | 26.4 e- |  |  | `mitpix.toml`, model search on the transfer of the extracted core | met (stretch row of 60 e- met too; 522 e- before trim) |
-| Trim searches ending at code 0 or 63 | none | 0 of 200 |  |  | `mitpix.toml`, as above | met (final codes 12 to 52) |
-| Smallest trim step, single bits and major carries, no mismatch | at least 0.5 LSB | 0.98 LSB |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Model threshold against the transistor pulse search, three mismatch samples | at most 0.5 LSB | 0.07 to 0.29 LSB |  |  | `mitpix.toml`, model and extracted core | met |
+| Threshold dispersion after trim, 200 mismatch samples (tt only, mismatch is drawn where the threshold is set) | at most 100 e- | 24.6 e- |  |  | `mitpix.toml`, model search on the transfer from the extracted channel and the comparator block | met (stretch row of 60 e- met too; 601 e- before trim) |
+| Trim searches ending at code 0 or 63 | none | 0 of 200 |  |  | `mitpix.toml`, as above | met (final codes 5 to 57) |
+| Smallest trim step, single bits and major carries, no mismatch | at least 0.5 LSB | 0.97 LSB |  |  | `mitpix.toml`, comparator block run (schematic) | met |
+| Model threshold against the transistor pulse search, three mismatch samples | at most 0.5 LSB | 0.06 to 0.26 LSB |  |  | `mitpix.toml`, model and extracted core | met |
 | Trim logic bench and reset test (Icarus, no corner) | no failure, no X or Z | 0 and 0 |  |  | `mitpix.toml`, RTL against the model | met |
 | Trim logic routed, slow and fast corners, 5 % derate | no violation, slack at least 0 | 0 violations, setup 36.7 ns, hold 0.105 ns |  |  | `mitpix.toml`, ORFS on sky130hd | met |
 | Input minus amplifier output at 1 pA | at least 150 mV | 516 mV | 256 mV | 712 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
@@ -46,10 +46,10 @@ Every figure below is from the sign-off runs `signoff run signoff/core.toml` and
 | Amplifier open-loop gain, worst of 1 pA, 160 pA and reset level | at least 60 dB | 54.9 dB | 58.1 dB | 35.0 dB | `mitpix.toml`, extracted core, other blocks schematic | open at every corner |
 | HIT edges during the wake (worse of 1 and 60 pA) | none | 0 | 0 | 0 | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Hits from twenty 1 fC pulses after the wake (worse of 1 and 60 pA) | exactly 20 | 20 | 20 | 19 | `mitpix.toml`, extracted core, other blocks schematic | open at ff_hot, 1 pA |
-| Power-on settling, PD high | at most 4000 us | 149 us | 530 us | 53 us | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Hits under mismatch, 12 samples at tt (1 fC / 0.25 fC) | exactly 20 / none | 20 to 20 / 0 to 0 | | | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Power-on settling, PD high | at most 4000 us | 149 us | 530 us | 52 us | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Hits under mismatch, 12 samples at tt, both trains in one run (1 fC / 0.25 fC) | exactly 20 / none | 20 to 20 / 0 to 0 | | | `mitpix.toml`, extracted core, other blocks schematic | met |
 
-The test capacitance read by the charge benches is 27.0 fF at tt, 31.4 fF at ss_cold and 23.0 fF at ff_hot, and the amplifier collects 83 %, 88 % and 78 % of the charge there. The first pulse after a wake at ff_hot and 1 pA arrives while the amplifier output still sits at its reset level, where the gain is 35 dB, and misses the threshold (see `signoff/pending`). The trim bench took 73 CPU-minutes for its 200 samples (22 s a sample on average, 38 s at most).
+The test capacitance read by the charge benches is 27.0 fF at tt, 31.4 fF at ss_cold and 23.0 fF at ff_hot, and the amplifier collects 83 %, 88 % and 78 % of the charge there. The first pulse after a wake at ff_hot and 1 pA arrives while the amplifier output still sits at its reset level, where the gain is 35 dB, and misses the threshold (see `signoff/pending`). The trim bench took 33 CPU-minutes for its 200 samples (10.3 s a sample on average, 16.6 s at most).
 
 ## Ports
 
@@ -75,14 +75,16 @@ Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, 
 
 The project needs `signoff`, the project's sign-off command, together with ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-CI (`.ci/run`) installs its packages, netlists the cells, runs the unit tests, prints `signoff/pending` and runs `make signoff`. On a clean clone with an empty HOME, the whole of `.ci/run` at commit e90bcf6 passed in 1825 s (30.4 minutes) on the landing machine, and at commit 38c6785 in 1753 s (29.2 minutes) on this machine (8 cores), with 254 unit tests passed, core.toml SIGNOFF PASS and mitpix.toml SIGNOFF OPEN.
+CI (`.ci/run`) installs its packages, runs `make typical` as a new user would, runs the unit tests, prints `signoff/pending` and runs `make signoff`. It ends with its own CPU time and a table of CPU time by step and bench, which `tools/cpu_usage.py` takes by sampling the processes below it every 0.1 s (a process that ends between two samples loses at most 0.1 s, and the table prints the rest as not attributed). On a clean clone with an empty HOME, the whole of `.ci/run` at commit 5937a54 passed in 16.7 minutes on this machine (8 cores) and used 103.5 CPU-minutes, with 290 unit tests passed, core.toml SIGNOFF PASS and mitpix.toml SIGNOFF OPEN. The largest shares were the `count_pair` bench (33.1 CPU-minutes), the trim bench (32.6), the count bench at the three corners (8.5) and `make typical` (4.8). On a machine with 2 cores the same run would need about 52 minutes of wall time (estimated from the CPU time, not run).
 
 Two commands set up and exercise a fresh checkout:
 
 ```
-make typical    # netlist the xschem cells and run the whole channel at tt (threshold and counts), about 5 minutes (estimated)
-make check      # make a private Python environment and run the unit tests, about 1 minute (11 s once the environment exists)
+make typical    # draw the core, then find the threshold and count both pulse trains at tt
+make check      # make a private Python environment and run the unit tests
 ```
+
+In a fresh clone with an empty HOME at commit 5937a54, `make typical` took 117 s on this machine (8 cores) and 4.8 CPU-minutes. It netlists the cells, draws the core in Magic, runs the threshold bench and the count bench at 1 fC and 0.25 fC at tt without mismatch on every core the machine has, with the core extracted by signoff, and ends with the threshold and the two hit counts. `make check` took 22 s there, most of it to make the environment.
 
 Other targets, with their run times on this machine (8 cores):
 
@@ -90,13 +92,13 @@ Other targets, with their run times on this machine (8 cores):
 |---|---|---|
 | `make netlist` | netlists every xschem cell of `design/` into `build/netlist/` | under 1 s |
 | `make corners` | every bench at every corner of the specification | about 10 minutes (estimated from the bench times of `make signoff`, not timed as a whole) |
-| `make signoff` | draws the core and runs `signoff run` on each configuration in `signoff/` | about 28 minutes in the last CI run, 42 minutes in the run at 56f4cb7 |
+| `make signoff` | draws the core and runs `signoff run` on each configuration in `signoff/` | about 15 minutes and 95 CPU-minutes in the CI run at 5937a54 |
 | `make results` | writes `doc/results.md` from the last sign-off run | under 1 s |
 | `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last sign-off run, every figure tagged model, schematic or extracted | about 2 s |
 | `make trim` | the trim search logic against the model in Icarus under its cocotb testbench | about 7 s (14 s in a fresh clone, with the Python environment) |
 | `make flow` | the trim search logic through the stock ORFS flow on sky130hd; prints `route_violations`, `setup_slack_ns` and `hold_slack_ns` | about 2 minutes on 2 cores |
 | `make layout` | draws the core in Magic into `build/layout/` and runs its sign-off (DRC, LVS, extraction, the ENC row and the layout fault) | about 40 s |
-| `make mc SEED=1` | runs the threshold and count benches of the whole channel at tt with the mismatch of one seed, and prints the offset of shaper1, shaper2 and the comparator at the comparator input (see `doc/mismatch.md`) | about 8 minutes with two simulations in parallel |
+| `make mc SEED=1` | runs the threshold and `count_pair` benches of the whole channel at tt with the mismatch of one seed, and prints the offset of shaper1, shaper2 and the comparator at the comparator input (see `doc/mismatch.md`) | 6 minutes 53 s with two simulations in parallel (11 CPU-minutes) |
 | `make crossings` | runs the shortest bench of each block at the crossing corners, outside CI (see `doc/crossings.md`) | about 3 minutes with two simulations in parallel |
 | `make noise-breakdown` | runs the noise bench on the schematics at tt, ss_cold and ff_hot and prints the ENC of each device group (input device, amplifier load, filtered bias lines, bias, Rs, leakage and the rest) | about 1 minute (estimated from the noise bench time, not timed as a whole) |
 
@@ -104,7 +106,7 @@ Other targets, with their run times on this machine (8 cores):
 
 `signoff` draws the mismatch samples of a run from the fixed seeds 1 to N and runs no fewer than two, so it cannot run one chosen seed alone. `make mc SEED=k` therefore runs seeds 1 to k (1 and 2 for `SEED=1`) and reports seed k. It first runs the offsets bench without mismatch, whose levels it subtracts. Each block's offset is its DC level at 1 pA less the same level without mismatch: shaper1 against VBL, shaper2 against shaper1, and the comparator trip point against shaper2. A positive sum means that the channel fires at a higher VTHR than the nominal one, so its threshold at the held VTHR is lower. The figures of seed 1 and a spread over ten seeds are in `doc/mismatch.md`.
 
-The rows `hits_1fc_mismatch` and `hits_quarter_fc_mismatch` run the count bench at tt in 12 mismatch samples, and every sample must give exactly 20 and exactly 0 hits. One count run takes about 2.2 minutes of one core (58 CPU-minutes for the 26 runs of the 12 samples and the two runs without mismatch), so the 24 runs with mismatch add about 54 core-minutes, or about 7 minutes of wall time on 8 cores. Together with the 200 samples of the trim bench (73 CPU-minutes), the whole sign-off took 28 to 42 minutes on 8 cores in the runs so far, at or past the aim of 30 minutes (see `ci_time` in `signoff/pending`).
+The rows `hits_1fc_mismatch` and `hits_quarter_fc_mismatch` run the bench `count_pair` at tt in 12 mismatch samples. It sends twenty 0.25 fC pulses and then twenty 1 fC pulses at 100 kHz in one transient, with the same seeded input noise as the count bench, and every sample must give exactly 0 and exactly 20 hits. The small charge comes first, so that its train meets the operating point of the leakage alone.
 
 ## Model
 
@@ -126,7 +128,9 @@ Each stage is fitted by Sanathanan and Koerner's iteration at orders 2 to 5 over
 
 ## Trim bench
 
-The trim bench (`benches/trim.py`, command bench `trim`) runs at tt with 200 mismatch samples. In each sample one transient of the whole channel measures the comparator trip level at trim codes 32, 31, 16, 15, 8, 4, 2, 1 and 0, that is every single bit, code 0 and the carries 15 to 16 and 31 to 32. For each code VTHR is first lifted 40 mV above the shaper output so that HIT is low, the code changes there, and VTHR then falls at 0.25 mV/us through a window of plus or minus 5 mV around the level that a nominal LSB predicts. The trip level is VTHR less the shaper output where HIT first rises, so the comparator meets the ramp from its low state as it meets a pulse. A trip outside the window is measured again over plus or minus 24 mV, and a trip at the edge of either window fails the sample. A `.dc` sweep, which the plan called for, is not used: with the sign-off's simulator settings every point of it needs gmin stepping and forgets the comparator state (see the design notes). The same run gives the baseline, the channel's test capacitance, the gain of a test pulse and the output noise.
+The trim bench (`benches/trim.py`, command bench `trim`) runs at tt with 200 mismatch samples, in three ngspice runs a sample. The first simulates the whole channel at 60 pA: its operating point gives the baseline at the comparator input, a triangle of exactly 1 fC into IN gives the pulse gain, and `.noise` gives the output noise. The other two simulate the bias, the comparator and the trim DAC alone, with the comparator input driven from a source. Because the channel body lists these three blocks first, the block run draws the same mismatch as the channel, and the bench checks this by comparing four of their node voltages (ICMP, IDAC, TA and TB) with those of the channel at the same input level.
+
+The block runs measure the comparator trip level at trim codes 32, 31, 16, 15, 8, 4, 2, 1 and 0, that is every single bit, code 0 and the carries 15 to 16 and 31 to 32. For each code VTHR is first lifted 40 mV above the comparator input so that HIT is low, the code changes there, and VTHR then falls through a window around the expected trip. The trip level is VTHR less the comparator input where HIT first rises, so the comparator meets the ramp from its low state as it meets a pulse. A fast pass (2 mV/us) at codes 32 and 0 places windows of plus or minus 0.75 mV for a slow pass (0.25 mV/us, 100 ns time step) over the nine codes. A sample whose transfer is far from a line places every code by a fast ramp of its own, and a trip at the edge of its last window fails the sample. A `.dc` sweep is not used, because with the sign-off's simulator settings every point of it needs gmin stepping and forgets the comparator state (see the design notes).
 
 The model then runs the search of the logic on the measured transfer, with 32 test pulses of 0.5 fC per bit, each a Bernoulli draw at the hit probability of the pulse gain and noise of the sample, from the sample's seed. It prints the threshold in electrons at mid-code (`before_e`) and at the final code (`after_e`), whose spread over the samples the rows `dispersion_after_trim` (100 e-) and its stretch row (60 e-) judge, and `at_code_limit`, which the project row `trim_code_limit` holds at 0 in every sample. The project row `dac_steps` holds the smallest rise per LSB over the single bits and the two carries at 0.5 LSB or more in the run without mismatch, and the planted fault `tests/faults/msb_steered_to_tb.patch` (the MSB switch wired to the wrong side of the comparator) makes that figure negative. The search of the 200 samples leaves out the comparator's dynamic offset, which moves every channel alike.
 
@@ -209,11 +213,11 @@ In `signoff/mitpix.toml` the core is listed with its layout in place of `csa` an
 | Path | Contents |
 |---|---|
 | `design/` | xschem leaf cells (`csa`, `shaper1`, `shaper2`, `comparator`, `trim_dac`, `bias`) and the SPICE levels above them (`core.spice`, `channel.spice`) |
-| `benches/` | ngspice decks, their shared environment `common.inc` and `channel_env.inc`, the waveform measurements `measure.py` and `transfer.py`, the command benches `fit_model.py` (model) and `trim.py` (trim), the noise grouping `noise_shares.py` and the crossing-corner configuration `crossings.toml` |
+| `benches/` | ngspice decks, their shared environment `common.inc`, `channel_env.inc` and the noise sizing of the two count decks `count_noise.inc`, the waveform measurements `measure.py` and `transfer.py`, the command benches `fit_model.py` (model) and `trim.py` (trim), the noise grouping `noise_shares.py` and the crossing-corner configuration `crossings.toml` |
 | `signoff/` | the locked limits, the project configuration and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `layout/` | the Magic Tcl script of the drawn core |
-| `tools/` | the netlister, the results table, the datasheet, the model data, the layout picture and the mismatch report `mismatch.py` |
+| `tools/` | the netlister, the results table, the datasheet, the model data, the layout picture, the schematic pictures (`schematic_png.py`, which needs the Debian packages librsvg2-bin and pngquant), the mismatch report `mismatch.py` and the CPU table of CI (`cpu_usage.py`) |
 | `model/` | the Python model of the channel and its generated data at tt (`model/data/`) |
 | `rtl/` | the trim search logic, its cocotb testbench and runner |
 | `flow/` | the ORFS configuration of the trim search logic and its script |

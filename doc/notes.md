@@ -119,6 +119,8 @@ With the simulator settings of the sign-off (`ngbehavior=hsa`), every point of a
 
 VTHR rides on the shaper output, so the window of each code covers only the comparator offset and the DAC (plus or minus 5 mV around the level that a nominal LSB of 0.253 mV predicts). A trip outside it is measured again over plus or minus 24 mV, which 14 % of the samples needed with plus or minus 3.5 mV. One sample takes 19 to 40 s.
 
+This whole-channel transient cost 22 s a sample on average and 73 CPU-minutes for the 200 samples, and it has been replaced by block runs (next note).
+
 ## Model fit
 
 A second-order fit of each stage left the model 12 % above the transistors, and fits of order three over 30 kHz to 20 MHz gave poles in the right half-plane at some corners. Each stage is now fitted by Sanathanan and Koerner's iteration at orders 2 to 5 over 10 kHz to 10 MHz, and the stable fit of least relative residual is kept (order 4 at tt, residual 1.8 % and 2.7 %). The model then fell 7 % short, which was the test charge of the previous note.
@@ -146,4 +148,24 @@ The trim DAC steers units of a current from the bias into one load of the compar
 | ff_hot | 0.076 | 0.254 | 0.490 | 0.946 | 0.0147 fC (92 e-) |
 
 At ff_hot code 0 lies at about 0.02 fC (the threshold bench stops there at its search limit), under two noise sigmas, so a channel at code 0 would count noise. Codes found at tt therefore do not hold at the other corners. Since the offsets that the trim corrects are mostly fixed in millivolts and the gain per fC at VTHR is nearly the same at every corner, a code found at tt leaves about 30 % of the channel's offset at ss_cold and at ff_hot, which is about 160 e- rms for the 522 e- spread before trim (an estimate, not a run). Run at the operating corner, the search still finds every channel: the range around mid-code covers 3.0 sigma of the tt spread below and 2.9 sigma above at ss_cold, and more at tt and ff_hot. A DAC whose unit current follows the transconductance of the pair would hold the codes over temperature, and is not built. The case is listed as `trim_range_ff_hot` in `signoff/pending`.
+
+## Trim transfer from a block run of the comparator
+
+The trim bench now takes each sample in three ngspice runs. The whole channel gives its operating point (the baseline at the comparator input), the peak at SH2 for a triangle of exactly 1 fC into IN, and its output noise. A block run of the bias, the comparator and the trim DAC, with the comparator input driven through 1 kohm from a source, gives the trip levels against TRIM, in a fast pass at codes 32 and 0 (2 mV/us) that places windows of plus or minus 0.75 mV for a slow pass over the nine codes (0.25 mV/us). Mismatch is drawn instance by instance in netlist order, so the channel body lists the bias, comparator and DAC first, and the block deck places the same spare test unit ahead of them, as the bench environment does. The block run then carries the channel's own draws: the bench compares the bias lines ICMP and IDAC and the comparator nodes TA and TB of the block's operating point with those of the channel, at the channel's own input level, and fails on a difference above 1 uV. In seed 5 they agree to ten digits.
+
+Three effects were found while it was built:
+
+- A `.dc` sweep of the block alone fails as that of the channel did. Every point needed gmin stepping, 3000 points took 111 s, and the hysteresis came out inverted (the rise at 2.27 mV below VTHR and the fall at 0.05 mV below it).
+- With a 400 ns time step, the slow ramp put up to 0.03 mV of scatter on the trip levels, and the step from code 31 to 32 read 0.86 LSB without mismatch. The whole channel had held the step small by itself. At 100 ns the steps read 0.98 to 1.03 LSB.
+- The planted fault that steers the MSB to the wrong side moves code 32 far from the line through codes 32 and 0, so the narrow windows missed it. A sample whose slow pass misses a window now places every code by a fast ramp of its own over plus or minus 24 mV and repeats the slow pass there. With the fault the smallest step reads -63 LSB.
+
+On five runs at tt (without mismatch and seeds 1 to 4, at commit d81b42a), the block trip levels lie within 0.044 mV of the whole-channel transient of the previous bench (0.18 LSB), the baselines agree exactly, the gain is 0.2 to 0.7 % higher (the exact charge against the test charge read through the ratio at 100 kHz), and the final codes agree or differ by one. One sample takes about 10 s, 35 CPU-minutes for the 200 samples in the CI run at that commit. A block run of the bias, comparator and DAC has about 1050 circuit equations, and the switching of HIT takes about 50 time points at each trip and each reset of a ramp, which dominate its cost.
+
+## Operating point of the count bench after the trim reordering
+
+Moving the spare test unit of the bench environment from before the channel to after it, so that it would take none of the channel's draws, made the operating point of the count bench's `.noise` run fall back to a transient one at tt without mismatch and in mismatch sample 8, while the two AC runs before it converged by dynamic gmin stepping. The noise run then read 115 uV instead of 270 uV at the comparator input, and the seeded input noise was half its size. The noise run failed the same way when it ran first. With the unit back in its place and the channel body reordered, every count run converges (tt and eight mismatch samples). The count decks also set the test capacitance and the noise current together and reset the channel once, after all of their small-signal runs.
+
+## Hold time of the count bench noise
+
+The seeded input noise of the count bench was held for 10 ns, which made the transient take a step of about 2 ns on average (93,000 points for 205 us, 4.5 CPU-minutes a run). A 50 ns hold with the 20 ns largest step of the transient gave SH2 a noise of 2.3 mV rms instead of 0.26 mV: each breakpoint of the test pulse staircase took a random kick of a few millivolts, and the noise between them was missing. With the largest step equal to the hold, holds of 10, 20 and 50 ns gave 0.253, 0.256 and 0.254 mV rms over 90 us at SH2 (0.271 mV from `.noise`), and a 100 ns hold gave 0.216 mV. The count decks hold the noise for 50 ns with a largest step of 50 ns, and one count run takes about 1.5 CPU-minutes.
 
