@@ -5,7 +5,6 @@ import json
 import os
 import random
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -95,25 +94,11 @@ def pwl_text(points, scale):
     return " ".join(f"{t:.6g}u {value * scale:.6g}" for t, value in points)
 
 
-def includes():
-    return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-
-
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small", re.M)
-
-
-def run_deck(folder, deck):
-    log = deck.with_suffix(".log")
+def run_deck(folder, name, text):
+    """Run one deck through the model bench's runner, which refuses errors and the transient fallback."""
     began = time.time()
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT)
-    print(f"trim: {deck.name} took {time.time() - began:.1f} s", file=sys.stderr)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or ERROR.search(text):
-        raise RuntimeError(f"ngspice failed on {deck.name}, see {log}")
-    if re.search(r"transient op", text, re.I):
-        raise RuntimeError(f"{deck.name}: the operating point converged only by the transient fallback")
+    fit_model.run(folder, name, text)
+    print(f"trim: {name}.sp took {time.time() - began:.1f} s", file=sys.stderr)
 
 
 def read_printed(path, name):
@@ -125,17 +110,9 @@ def read_printed(path, name):
 
 def front_end(folder):
     """Operating point, gain for 1 fC and output noise of the whole channel."""
-    common = (ROOT / "benches" / "common.inc").read_text()
-    drives = common[common.index("* global threshold"):]
     rise, top = PULSE_START_US * 1e-6, PULSE_START_US * 1e-6 + PULSE_BASE_S / 2
     probes = " ".join(f"v(xdut.xbody.{node})" for node in SHARED_NODES)
-    lines = [
-        "* Mitpix trim: channel operating point, gain and noise", *includes(),
-        f".include {ROOT}/design/channel.spice",
-        f".param ileak={LEAKAGE}",
-        f".include {ROOT}/benches/channel_env.inc",
-        drives,
-        "VTP tp_src 0 0.1", "VPD pd_src 0 0", "VRST rst_src 0 0",
+    control = [
         "Iac 0 in dc 0 ac 1",
         f"Iq 0 in pwl(0 0 {rise:.6g} 0 {top:.6g} {PULSE_PEAK_A:.6g} {rise + PULSE_BASE_S:.6g} 0)",
         ".control", "set num_threads=1",
@@ -152,11 +129,10 @@ def front_end(folder):
         "setplot noise2",
         "let noise_v = onoise_total",
         "print noise_v > front_end_noise.txt",
-        ".endc", ".end", "",
+        ".endc",
     ]
-    deck = folder / "front_end.sp"
-    deck.write_text("\n".join(lines))
-    run_deck(folder, deck)
+    run_deck(folder, "front_end", fit_model.channel_deck(
+        "Mitpix trim: channel operating point, gain and noise", LEAKAGE, "VTP tp_src 0 0.1", control))
 
     times, (shaper, vbl) = read_wrdata(folder / "front_end.data", 2)
     pulse, stop = PULSE_START_US * 1e-6, PULSE_STOP_US * 1e-6
@@ -174,7 +150,7 @@ def front_end(folder):
     }
 
 
-def comparator_deck(folder, codes, centres, half_width_mv, rate_mv_per_us, sh2_level, name):
+def comparator_deck(codes, centres, half_width_mv, rate_mv_per_us, sh2_level, name):
     """Bias, comparator and DAC of the channel, their input driven through VTHR-relative ramps.
 
     The three blocks come first in the channel body, right after the spare
@@ -187,7 +163,7 @@ def comparator_deck(folder, codes, centres, half_width_mv, rate_mv_per_us, sh2_l
     vthr = held_levels()["vthr_level"]
     inputs = [(time, vthr - value * 1e-3) for time, value in ramp]
     lines = [
-        "* Mitpix trim: comparator and DAC transfer", *includes(),
+        "* Mitpix trim: comparator and DAC transfer", *fit_model.includes(),
         "VDD vdd 0 {vdd}", "VPD pd_src 0 0", "RPD pd_src pd 1k", "VRST rst_src 0 0", "RRST rst_src rst 1k",
         f"VTHS vthr_src 0 {vthr:.9g}", "RVTH vthr_src vthr 1k",
         f"VIN inp_src 0 dc {sh2_level:.9g} pwl({pwl_text(inputs, 1)})", "RIN inp_src inp 1k",
@@ -212,16 +188,14 @@ def comparator_deck(folder, codes, centres, half_width_mv, rate_mv_per_us, sh2_l
         f"wrdata {name}.data v(hit) v(vthr) v(inp)",
         ".endc", ".end", "",
     ]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines))
-    return deck, windows
+    return "\n".join(lines), windows
 
 
 def trip_pass(folder, codes, centres, half_width_mv, rate_mv_per_us, front, name):
     """Trip offsets of one pass, VTHR less the comparator input where HIT rises."""
-    deck, windows = comparator_deck(folder, codes, centres, half_width_mv, rate_mv_per_us,
+    text, windows = comparator_deck(codes, centres, half_width_mv, rate_mv_per_us,
                                     front["sh2_level_v"], name)
-    run_deck(folder, deck)
+    run_deck(folder, name, text)
     for node in SHARED_NODES:
         level = read_printed(folder / f"{name}_levels.txt", f"{node}_level")
         if abs(level - front["shared_v"][node]) > SHARED_TOLERANCE_V:
@@ -292,9 +266,7 @@ def transistor_threshold(folder):
         if old_text not in deck:
             raise RuntimeError(f"threshold bench has no line '{old_text}'")
         deck = deck.replace(old_text, new_text)
-    path = folder / "threshold.sp"
-    path.write_text(deck)
-    run_deck(folder, path)
+    run_deck(folder, "threshold", deck)
     match = re.search(r"threshold_fc\s*=\s*(\S+)", (folder / "threshold.txt").read_text())
     if not match:
         raise MeasureError("threshold check: no threshold_fc")
