@@ -75,7 +75,7 @@ Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, 
 
 The project needs `signoff`, the project's sign-off command, together with ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-CI (`.ci/run`) installs its packages, runs `make typical` as a new user would, runs the unit tests, prints `signoff/pending` and runs `make signoff`. It ends with its own CPU time and a table of CPU time by step and bench, which `tools/cpu_usage.py` takes by sampling the processes below it every 0.1 s (a process that ends between two samples loses at most 0.1 s, and the table prints the rest as not attributed). On a clean clone with an empty HOME, the whole of `.ci/run` at commit 5937a54 passed in 16.7 minutes on this machine (8 cores) and used 103.5 CPU-minutes, with 290 unit tests passed, core.toml SIGNOFF PASS and mitpix.toml SIGNOFF OPEN. The largest shares were the `count_pair` bench (33.1 CPU-minutes), the trim bench (32.6), the count bench at the three corners (8.5) and `make typical` (4.8). On a machine with 2 cores the same run would need about 52 minutes of wall time (estimated from the CPU time, not run).
+CI (`.ci/run`) installs its packages, runs `make typical` as a new user would, runs the unit tests, prints `signoff/pending` and runs `make signoff`. It ends with its own CPU time and a table of CPU time by step and bench, which `tools/cpu_usage.py` takes by sampling the processes below it every 0.1 s (a process that ends between two samples loses at most 0.1 s, and the table prints the rest as not attributed). On a clean clone with an empty HOME, the whole of `.ci/run` at commit 5937a54 passed in 16.7 minutes on this machine (8 cores) and used 103.5 CPU-minutes, with 290 unit tests passed, core.toml SIGNOFF PASS and mitpix.toml SIGNOFF OPEN. Two later runs of the same benches on this machine, at commits 73b4e66 and fdacc37, took 98.7 and 113.0 CPU-minutes, so the figure varies by about 10 % from run to run. The largest shares were the `count_pair` bench (33.1 CPU-minutes), the trim bench (32.6), the count bench at the three corners (8.5) and `make typical` (4.8). On a machine with 2 cores the same run would need about 52 minutes of wall time (estimated from the CPU time, not run).
 
 Two commands set up and exercise a fresh checkout:
 
