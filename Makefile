@@ -76,7 +76,7 @@ layout: netlist layout-gds
 NOISE_CORNERS := tt ss_cold ff_hot
 NOISE_RUNS := build/signoff/mitpix.sim.noise/spec/noise
 NOISE_GROUPS := \
-	--group 'input=*.xcsa.xm1.*' \
+	--group 'input=*.xcsa.xm1.*,*.xcsa.xmss.*,*.xcsa.xmh.*' \
 	--group 'load=*.xcsa.xm3.*,*.xcsa.xm3c.*' \
 	--group 'lines=*.xcsa.xm4.*,*.xcsa.xmls*,*.xcsa.xmlr*,*.xcsa.xm5.*,*.xcsa.xrcs*,*.xcsa.xmcs*,*.xcsa.xmcr*,*.xcsa.xmnb.*,*.xcsa.xrnb*,*.xcsa.xmnd.*,*.xcsa.xmka.*' \
 	--group 'bias=*.xbias.*' \
@@ -109,7 +109,7 @@ mc: netlist
 # configuration lies outside signoff/, so that make signoff leaves it out.
 CROSSINGS := ff_low_hot_rc_low,ff_low_hot_rc_high,ss_low_cold_rc_low
 crossings: netlist
-	signoff sim -j 2 benches/crossings.toml noise stability startup baseline threshold --corner $(CROSSINGS)
+	signoff sim -j 2 benches/crossings.toml noise stability startup baseline threshold wake_single --corner $(CROSSINGS)
 
 # Trim search logic against the model in Icarus
 TRIM_PARAMS ?= model/data/params_tt.json

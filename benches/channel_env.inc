@@ -1,7 +1,7 @@
 * Mitpix channel with its detector and pin drive
 
 * global threshold, set once at tt for 0.5 fC and held everywhere
-.param vthr_level=0.91359
+.param vthr_level=0.91410
 .param vbl_level=0.9
 
 * test capacitance, the typical value until a bench measures its own corner

@@ -32,7 +32,10 @@ let cinj_ff = cinj_value*1e15
 print cinj_ff
 set cinj_value = "$&cinj_value"
 
-* output noise of the channel at the comparator input
+* Output noise of the channel at the comparator input. The noise analysis
+* gets an operating point of its own first: without it, the noise run at tt
+* fell back to a transient operating point and gave half the noise.
+op
 noise v(xdut.sh2) VTP dec 20 1k 100meg
 let output_rms = onoise_total
 set output_rms = "$&output_rms"

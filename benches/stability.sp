@@ -104,8 +104,10 @@ set csa_pm_reset = "$&margin"
 * Open-loop gain at 1 kHz with IN and the output both held. The feedback
 * network (Cf, Mf and the reset switch) adds the same admittance to Y12 and
 * Y21, so the amplifier alone has A = -(Y21 - Y12)/(Y22 + Y12). This also
-* holds with the reset switch closed, where the closed-loop ratio of output
-* to input is near 1.
+* holds with the reset switch closed. The reset point holds RST high, where
+* the current into the reset resistor sets the output at its reset level,
+* which Cf keeps as RST falls: it is the first level that the output passes
+* on its walk to the working level after a wake.
 set point_names = ( low high reset )
 set point_leakages = ( 1p 160p 1p )
 set point_resets = ( 0 0 1 )

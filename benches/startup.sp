@@ -5,7 +5,7 @@
 
 .param ileak=60p
 .param vbl_level=0.9
-.param vthr_level=0.91359
+.param vthr_level=0.91410
 .param rpin=1k
 .param tedge=5n
 

@@ -5,9 +5,9 @@
 .include $ROOT/benches/common.inc
 .include $ROOT/benches/counter.inc
 
-* PD high for 100 us, RST falls 5 us after PD
+* PD high for 100 us, RST falls 10 us after PD
 VPD pd_src 0 pwl(0 {vdd*asleep} 100u {vdd*asleep} {100u+tedge} 0)
-VRST rst_src 0 pwl(0 {vdd*asleep} 105u {vdd*asleep} {105u+tedge} 0)
+VRST rst_src 0 pwl(0 {vdd*asleep} 110u {vdd*asleep} {110u+tedge} 0)
 
 * twenty 1 fC pulses from 40 us after PD falls
 VTP tp_src 0 pwl(0 0.1 140u {0.1+0*1e-15/cinj}
@@ -58,22 +58,49 @@ set cinj_value = "$&cinj_value"
 alterparam cinj = $cinj_value
 reset
 
-* settled baseline with the channel awake
+* settled baseline, input and bias lines with the channel awake
 op
 let baseline = v(xdut.sh2)
 set settled = "$&baseline"
+let level = v(in)
+set in_awake = "$&level"
+let level = v(xdut.xbody.vlg)
+set awake_vlg = "$&level"
+let level = v(xdut.xbody.vcg)
+set awake_vcg = "$&level"
+let level = v(xdut.xbody.vnc)
+set awake_vnc = "$&level"
+let level = v(xdut.xbody.vg)
+set awake_vg = "$&level"
 
 * wake sequence
 alterparam asleep = 1
 reset
-save v(hit) v(vdd) v(xdut.sh2) v(pd) v(rst)
+save v(hit) v(vdd) v(xdut.sh2) v(pd) v(rst) v(in) v(xdut.xbody.vlg) v(xdut.xbody.vcg) v(xdut.xbody.vnc) v(xdut.xbody.vg)
 tran 10n 335u 0 50n
 meas tran supply find v(vdd) at=50u
 meas tran baseline_20us find v(xdut.sh2) at=120u
 let settled = $settled
 let settle_error_mv = abs(baseline_20us - settled)*1000
 
-print settled baseline_20us settle_error_mv
+* IN held in power-down against IN awake
+meas tran in_asleep find v(in) at=99u
+let input_hold_mv = (in_asleep - $in_awake)*1000
+
+* Error of each bias line against its awake level at the middle of the
+* RST edge
+meas tran release_vlg find v(xdut.xbody.vlg) at=110.0025u
+meas tran release_vcg find v(xdut.xbody.vcg) at=110.0025u
+meas tran release_vnc find v(xdut.xbody.vnc) at=110.0025u
+meas tran release_vg find v(xdut.xbody.vg) at=110.0025u
+let error_vlg = 1000*abs(release_vlg - $awake_vlg)
+let error_vcg = 1000*abs(release_vcg - $awake_vcg)
+let error_vnc = 1000*abs(release_vnc - $awake_vnc)
+let error_vg = 1000*abs(release_vg - $awake_vg)
+print error_vlg error_vcg error_vnc error_vg
+let bias_lines_at_release_mv = max(max(error_vlg, error_vcg), max(error_vnc, error_vg))
+
+print settled baseline_20us settle_error_mv input_hold_mv bias_lines_at_release_mv
 wrdata hit.data v(hit)
 
 * Write PD, RST, the shaper output and HIT from 90 us on, resampled to

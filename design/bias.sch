@@ -272,7 +272,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} -140 60 0 1 {name=MICAS[1:2]
+C {sky130_fd_pr/nfet_01v8.sym} -140 60 0 1 {name=MICAS[1:12]
 L=4
 W=2
 nf=1
@@ -526,7 +526,7 @@ C {devices/gnd.sym} 2340 240 0 0 {name=l41 sig_type=std_logic lab=VSS global=fal
 T {RA, four segments, 11M in all} 2370 225 0 0 0.2 0.2 {}
 N 1140 -200 1140 -170 {lab=pg}
 N -60 60 -60 80 {lab=ng}
-T {runs to the ICAS mirror} -150 132 0 0 0.2 0.2 {}
+T {6 uA to the cascode bias} -150 132 0 0 0.2 0.2 {}
 N 800 245 740 245 {lab=ns}
 N 740 245 740 245 {lab=ns}
 N 260 -40 260 -30 {lab=st}

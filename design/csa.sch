@@ -52,10 +52,10 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 1600 560 0 0 {name=M3C
-L=2
-W=120
+L=3
+W=240
 body=VSS
-nf=24
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -96,7 +96,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 990 0 0 {name=CLF model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 990 0 0 {name=CLF model=cap_mim_m3_1 W=100 L=130 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 880 940 1 1 {name=MLS
 L=0.15
 W=2
@@ -174,9 +174,9 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 430 -100 0 0 {name=M5
 L=1.5
-W=4.1
+W=20
 body=VDD
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -189,17 +189,17 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p35.sym} 450 -300 0 0 {name=RCS1
 W=0.35
-L=160
+L=28
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 450 -210 0 0 {name=RCS2
 W=0.35
-L=160
+L=28
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 2 1 {name=CCF model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 2 1 {name=CCF model=cap_mim_m3_1 W=90 L=120 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 700 0 3 1 {name=MCS
 L=0.35
 W=0.42
@@ -294,7 +294,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 1240 -900 0 0 {name=MR
 L=4
-W=0.42
+W=4.2
 body=VSS
 nf=1
 mult=1
@@ -325,9 +325,9 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 2180 330 0 0 {name=MHD
 L=4
-W=8
+W=10
 body=VSS
-nf=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -355,7 +355,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 430 140 0 0 {name=MKA
 L=4
-W=2
+W=6
 body=VSS
 nf=1
 mult=1
@@ -385,9 +385,9 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1000 -790 0 1 {name=MLM
 L=1
-W=56
+W=18
 body=VSS
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -445,7 +445,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1240 -1040 0 0 {name=MRO
 L=4
-W=0.42
+W=4.2
 body=VDD
 nf=1
 mult=1
@@ -500,21 +500,6 @@ L=1200
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1880 160 2 1 {name=MPH
-L=0.35
-W=0.42
-body=VDD
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
 C {sky130_fd_pr/nfet3_01v8.sym} 440 900 0 0 {name=MPD
 L=0.15
 W=0.42
@@ -606,36 +591,6 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2700 560 0 0 {name=MP3
-L=0.35
-W=0.84
-body=VDD
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet3_01v8.sym} 3100 720 0 0 {name=MN4
-L=0.15
-W=0.42
-body=VSS
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3100 560 0 0 {name=MP4
 L=0.35
 W=0.84
 body=VDD
@@ -754,9 +709,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/vdd.sym} 1620 -30 0 0 {name=l1 lab=VDD global=false}
 C {devices/gnd.sym} 1620 750 0 0 {name=l2 lab=VSS global=false}
-C {devices/lab_pin.sym} 1840 160 0 0 {name=l3 sig_type=std_logic lab=PDN}
 C {devices/lab_pin.sym} 2140 330 0 0 {name=l4 sig_type=std_logic lab=IAON}
 C {devices/gnd.sym} 2200 360 0 0 {name=l5 lab=VSS global=false}
 C {devices/gnd.sym} 1560 -230 0 0 {name=l6 lab=VSS global=false}
@@ -773,7 +726,6 @@ C {devices/gnd.sym} 980 -640 0 0 {name=l16 lab=VSS global=false}
 C {devices/vdd.sym} 980 -1070 0 0 {name=l17 lab=VDD global=false}
 C {devices/vdd.sym} 1260 -1070 0 0 {name=l18 lab=VDD global=false}
 C {devices/gnd.sym} 1420 -880 0 0 {name=l19 lab=VSS global=false}
-C {devices/vdd.sym} 450 -330 0 0 {name=l20 lab=VDD global=false}
 C {devices/gnd.sym} 430 -300 0 1 {name=l21 lab=VSS global=false}
 C {devices/gnd.sym} 430 -210 0 1 {name=l22 lab=VSS global=false}
 C {devices/lab_pin.sym} 390 140 0 0 {name=l23 sig_type=std_logic lab=IAON}
@@ -806,10 +758,6 @@ C {devices/lab_pin.sym} 2840 640 0 1 {name=l49 sig_type=std_logic lab=RSTA}
 C {devices/vdd.sym} 2720 530 0 0 {name=l50 lab=VDD global=false}
 C {devices/gnd.sym} 2720 750 0 0 {name=l51 lab=VSS global=false}
 C {devices/lab_wire.sym} 2480 650 0 0 {name=l52 sig_type=std_logic lab=RSTN}
-C {devices/lab_pin.sym} 3000 640 0 0 {name=l53 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 3200 640 0 1 {name=l54 sig_type=std_logic lab=PDN}
-C {devices/vdd.sym} 3120 530 0 0 {name=l55 lab=VDD global=false}
-C {devices/gnd.sym} 3120 750 0 0 {name=l56 lab=VSS global=false}
 C {devices/lab_wire.sym} 1700 80 0 0 {name=l57 sig_type=std_logic lab=n1}
 C {devices/lab_wire.sym} 1650 640 0 0 {name=l58 sig_type=std_logic lab=n3}
 C {devices/lab_wire.sym} 450 -160 0 0 {name=l59 sig_type=std_logic lab=VCS}
@@ -842,16 +790,13 @@ N 2800 640 2800 660 {lab=RSTA}
 N 1300 0 1580 0 {lab=IN}
 N 1620 30 1620 130 {lab=n1}
 N 1620 80 1900 80 {lab=n1}
-N 1900 80 1900 130 {lab=n1}
 N 1620 190 1620 530 {lab=OUT}
-N 1900 190 1900 260 {lab=OUT}
 N 1620 260 2800 260 {lab=OUT}
 N 1620 590 1620 690 {lab=n3}
 N 1620 640 1680 640 {lab=n3}
 N 1000 160 1580 160 {lab=VCG}
 N 1400 560 1580 560 {lab=VNC}
 N 1000 720 1580 720 {lab=VLG}
-N 1860 160 1840 160 {lab=PDN}
 N 2200 260 2200 300 {lab=OUT}
 N 2160 330 2140 330 {lab=IAON}
 N 1300 -510 1300 0 {lab=IN}
@@ -1000,12 +945,6 @@ N 2640 560 2640 720 {lab=RSTN}
 N 2640 720 2680 720 {lab=RSTN}
 N 2720 590 2720 690 {lab=RSTA}
 N 2720 640 2840 640 {lab=RSTA}
-N 3080 560 3040 560 {lab=PD}
-N 3040 560 3040 720 {lab=PD}
-N 3040 720 3080 720 {lab=PD}
-N 3040 640 3000 640 {lab=PD}
-N 3120 590 3120 690 {lab=PDN}
-N 3120 640 3200 640 {lab=PDN}
 T {Charge amplifier with continuous reset and N = 20 copy} 300 -1310 0 0 0.3 0.3 {}
 T {Bodies are set on the kit's three-terminal symbols (body=VDD or VSS). Supply symbols are local (global=false).} 300 -1265 0 0 0.2 0.2 {}
 T {Cw_* are estimated wire loads, left out of the LVS netlist (lvs_ignore=open).} 300 -1240 0 0 0.2 0.2 {}
@@ -1015,9 +954,9 @@ T {21 nA from IAON} 490 -845 0 0 0.2 0.2 {}
 T {always-on PMOS
 reference diode} 630 -1050 0 0 0.2 0.2 {}
 T {5 nA into MLM} 860 -985 0 0 0.2 0.2 {}
-T {1 nA, 1/20 of
+T {10 nA, 1/2 of
 the reference} 1340 -1050 0 0 0.2 0.2 {}
-T {replica of Mf, about 1 nA} 1275 -860 0 0 0.2 0.2 {}
+T {replica of Mf, 10 units at 1 nA each} 1275 -860 0 0 0.2 0.2 {}
 T {0.2 pF hold} 1435 -860 0 0 0.2 0.2 {}
 T {lvt diode at low density,
 VLS about 0.4 V below VBL} 1060 -775 0 0 0.2 0.2 {}
@@ -1029,20 +968,19 @@ T {Cf, one 3.4 um MIM unit (25 fF)} 1320 -375 0 0 0.2 0.2 {}
 T {reset switch, minimum lvt} 1320 -135 0 0 0.2 0.2 {}
 T {dummy in antiphase, 0.75 of the switch
 because the series resistor slows the far side} 980 -370 0 0 0.2 0.2 {}
-T {2 x 1200 um, 2.6 Mohm,
-sets the reset-loop phase margin} 1600 -200 0 0 0.2 0.2 {}
+T {RSW1, RSW2: 2 x 1200 um, 2.6 Mohm,
+set the reset level with MRD} 2020 -290 0 0 0.2 0.2 {}
 T {Cinj, same unit as Cf} 500 -480 0 0 0.2 0.2 {}
 T {input, lvt so IN sits 0.45 V below VDD,
 150/0.7 trades gm for gate capacitance} 1720 -10 0 0 0.2 0.2 {}
 T {cascode, W/L 320 for a saturation
 voltage near 0.13 V, L 1.5 for gm*ro} 1330 95 0 0 0.2 0.2 {}
-T {power-down hold, ties n1 to OUT} 1720 215 0 0 0.2 0.2 {}
-T {load cascode, saturation voltage
-0.14 V, fits under OUT at 160 pA} 1720 550 0 0 0.2 0.2 {}
+T {load cascode, 240/3 for gm*ro,
+fits under OUT at 160 pA} 1720 550 0 0 0.2 0.2 {}
 T {load, L 8 for low 1/f noise,
 saturation voltage 0.2 V, mirrors M4 34:1} 1720 710 0 0 0.2 0.2 {}
-T {4x the reference,
-holds OUT in power-down} 2300 320 0 0 0.2 0.2 {}
+T {sink of the hold replica, about 0.6 uA,
+always on} 2300 320 0 0 0.2 0.2 {}
 T {feed switch, off in power-down} 1140 330 0 0 0.2 0.2 {}
 T {2 x 300 um from VDD, about 1 uA,
 quieter than a mirror of the bias} 1120 405 0 0 0.2 0.2 {}
@@ -1051,17 +989,17 @@ T {0.42/8, puts the load drain
 T {0.2 pF
 decoupling} 1540 664 0 0 0.2 0.2 {}
 T {replica of M2 at
-1/117 of its current} 230 -130 0 0 0.2 0.2 {}
-T {source drop, 2 x 160 um,
-0.35 V at 1 uA} 200 -330 0 0 0.2 0.2 {}
-T {4 pF to VDD} 1015 -150 0 0 0.2 0.2 {}
+1/24 of its current} 230 -130 0 0 0.2 0.2 {}
+T {source drop 0.37 V: RCS1, RCS2 at 6.3 uA while
+awake, RCSB added in power-down at 0.3 uA} 150 -290 0 0 0.2 0.2 {}
+T {22 pF to VDD} 1015 -150 0 0 0.2 0.2 {}
 T {filter resistor in weak
 inversion, pole near 200 Hz} 840 -180 0 0 0.2 0.2 {}
 T {replica diode for MCR} 830 -262 0 0 0.2 0.2 {}
 T {21 nA from VRP} 800 -330 0 0 0.2 0.2 {}
 T {bypass gate (MCS, MCSN), closed while
 PD or RST is high; NMOS 2 um to pass the line at -40 C} 1020 60 0 0 0.2 0.2 {}
-T {100 nA keeps M5 biased
+T {0.3 uA keeps M5 biased
 in power-down} 300 205 0 0 0.2 0.2 {}
 T {load diode, 5 uA,
 same L as the load} 200 960 0 0 0.2 0.2 {}
@@ -1073,7 +1011,7 @@ so R is about Vt over 21 nA} 380 520 0 0 0.2 0.2 {}
 T {21 nA from VRP} 800 450 0 0 0.2 0.2 {}
 T {bypass gate (MLS, MLSP), closed while
 PD or RST is high; NMOS 2 um to pass the line at -40 C} 1020 800 0 0 0.2 0.2 {}
-T {10 pF, large against
+T {26 pF, large against
 the load gate-drain capacitance} 1110 1010 0 0 0.2 0.2 {}
 T {N*Cf, 20 units of Cf} 2100 -330 0 0 0.2 0.2 {}
 T {N*Mf, 20 units of Mf} 2030 -550 0 0 0.2 0.2 {}
@@ -1081,4 +1019,125 @@ T {shaper1 reset, shorts SUM to SHO
 while PD or RST is high} 2560 20 0 0 0.2 0.2 {}
 T {reset NOR} 2380 800 0 0 0.2 0.2 {}
 T {RSTA inverter} 2660 800 0 0 0.2 0.2 {}
-T {PDN inverter} 3060 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1600 -100 0 0 {name=MSS
+L=0.15
+W=200
+body=VDD
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/vdd.sym} 1620 -130 0 0 {name=l80 lab=VDD global=false}
+C {devices/lab_pin.sym} 1560 -100 0 0 {name=l81 sig_type=std_logic lab=PD}
+C {devices/lab_wire.sym} 1620 -45 0 0 {name=l82 sig_type=std_logic lab=S1}
+N 1620 -70 1620 -30 {lab=S1}
+N 1580 -100 1560 -100 {lab=PD}
+T {source switch, off in
+power-down, drops 3 mV} 1700 -105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2080 20 0 1 {name=MH
+L=2.1
+W=1.5
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/vdd.sym} 2060 -10 0 0 {name=l83 lab=VDD global=false}
+C {devices/lab_pin.sym} 2120 20 0 1 {name=l84 sig_type=std_logic lab=IN}
+N 2060 50 2060 80 {lab=n1}
+N 1900 80 2060 80 {lab=n1}
+N 2100 20 2120 20 {lab=IN}
+T {hold replica of M1, holds IN at its active
+level in power-down with MHD; 1.5/2.1 keeps
+the narrow-width shift small} 2130 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2160 -160 0 0 {name=MRD
+L=4
+W=38.4
+body=VDD
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2160 -80 0 0 {name=MDS
+L=2
+W=0.42
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/vdd.sym} 2180 -190 0 0 {name=l85 lab=VDD global=false}
+C {devices/lab_pin.sym} 2120 -160 0 0 {name=l86 sig_type=std_logic lab=VRP}
+C {devices/lab_pin.sym} 2120 -80 0 0 {name=l87 sig_type=std_logic lab=PD}
+C {devices/lab_wire.sym} 2180 -120 0 0 {name=l88 sig_type=std_logic lab=SWD}
+C {devices/lab_pin.sym} 2180 -30 0 1 {name=l89 sig_type=std_logic lab=SWM}
+N 2180 -130 2180 -110 {lab=SWD}
+N 2140 -160 2120 -160 {lab=VRP}
+N 2140 -80 2120 -80 {lab=PD}
+N 2180 -50 2180 -30 {lab=SWM}
+T {reset level: about 0.1 uA into SWM puts OUT
+about 0.25 V below IN while RST is high;
+off in power-down, not switched at release} 2220 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 -175 3 0 {name=CRS model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
+N 1850 -175 2000 -175 {lab=OUT}
+N 1790 -175 1510 -175 {lab=SWM}
+N 1510 -175 1510 -250 {lab=SWM}
+T {CRS keeps the reset-loop
+phase margin at full gain} 1700 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 180 -360 0 0 {name=MCSB
+L=0.15
+W=2
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 -360 0 0 {name=RCSB
+W=0.35
+L=1500
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/vdd.sym} 300 -390 0 0 {name=l90 lab=VDD global=false}
+C {devices/gnd.sym} 280 -360 0 1 {name=l91 lab=VSS global=false}
+C {devices/lab_pin.sym} 150 -360 0 0 {name=l92 sig_type=std_logic lab=PD}
+C {devices/lab_wire.sym} 440 -330 0 0 {name=l93 sig_type=std_logic lab=VCSB}
+N 200 -390 300 -390 {lab=VDD}
+N 200 -330 300 -330 {lab=VCSB}
+N 300 -330 450 -330 {lab=VCSB}
+N 160 -360 150 -360 {lab=PD}

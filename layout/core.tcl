@@ -130,6 +130,53 @@ proc place_array {unit columns pitch rows} {
     }
 }
 
+# Rectangles of one layer in a saved cell, in um
+proc cell_rects {cell layer} {
+    set file [open $cell.mag]
+    set text [read $file]
+    close $file
+    set rects {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[string match "<< * >>" $line]} {
+            set inside [expr {[lindex $line 1] eq $layer}]
+        } elseif {$inside && [lindex $line 0] eq "rect"} {
+            lappend rects [lmap value [lrange $line 1 4] {expr {$value * 0.005}}]
+        }
+    }
+    return $rects
+}
+
+# Bounds of a list of rectangles: left, bottom, right, top
+proc bounds {rects} {
+    set left 1e9
+    set bottom 1e9
+    set right -1e9
+    set top -1e9
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set left [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right [expr {max($right, $x2)}]
+        set top [expr {max($top, $y2)}]
+    }
+    return [list $left $bottom $right $top]
+}
+
+# Via1 landings that fit a contact stripe (narrow across) and a gate
+# contact (raised, so that metal1 keeps its distance to the stripes)
+proc via1_stripe {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square via1 $x $y 0.26
+}
+
+proc via1_gate {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    square via1 $x $y 0.26
+}
+
 # Tap ring of p+ diffusion with metal1 on every side, centre lines given
 proc tap_ring {x1 y1 x2 y2} {
     set half 0.085
@@ -396,7 +443,9 @@ proc cf_stub {x width from to {via 1}} {
     }
 }
 
-# Mf array: Mf at A6, its replica at B6, the 20 copies around them
+# Mf array: Mf at A6, the 20 copies around it. The replica XMR is ten units
+# wide and is drawn in the lines row, so B6 is a dummy with every contact on
+# VG, and the track that brought out its source is left empty.
 
 load mf_array
 set mf_pitch 5.4
@@ -409,7 +458,7 @@ set mf_ring_right [expr {$mf_last + 3.3}]
 set mf_ring_bottom -1.4
 set mf_ring_top 10.9
 set index 0
-foreach net {VG VLS SUM VSS4 IN VSS2 OUT} {
+foreach net {VG spare SUM VSS4 IN VSS2 OUT} {
     set mf_track($net) [expr {$mf_row(B) + 1.0 + $index * $track_pitch}]
     incr index
 }
@@ -426,7 +475,7 @@ proc wire_mf_row {row} {
     for {set column 1} {$column < $mf_columns - 1} {incr column} {
         set x [expr {$column * $mf_pitch}]
         if {$column == 6} {
-            lassign [expr {$row eq "A" ? {IN OUT} : {VG VLS}}] drain source
+            lassign [expr {$row eq "A" ? {IN OUT} : {VG VG}}] drain source
         } else {
             lassign {SUM OUT} drain source
         }
@@ -444,7 +493,6 @@ foreach net {OUT VSS2 VSS4 SUM} {
     hwire m2 $mf_track($net) $mf_left $mf_right 0.4
 }
 hwire m2 $mf_track(IN) $mf_left [expr {$mf_center - 1.8}] 0.4
-hwire m2 $mf_track(VLS) [expr {$mf_center + 1.8}] $mf_right 0.4
 hwire m2 $mf_track(VG) [expr {$mf_center - 2.5}] $mf_right 0.4
 foreach net {VSS2 VSS4} {
     via1 $mf_ring_left $mf_track($net)
@@ -485,7 +533,7 @@ foreach column [list 0 [expr {$mf_columns - 1}]] edge [list $mf_ring_left $mf_ri
 
 # Label the ports of the array
 pin IN m2 $mf_left [expr {$mf_track(IN) - 0.2}] [expr {$mf_left + 0.4}] [expr {$mf_track(IN) + 0.2}]
-foreach net {OUT SUM VG VLS} {
+foreach net {OUT SUM VG} {
     pin $net m2 [expr {$mf_right - 0.4}] [expr {$mf_track($net) - 0.2}] $mf_right [expr {$mf_track($net) + 0.2}]
 }
 pin VSS m2 $mf_left [expr {$mf_track(VSS2) - 0.2}] [expr {$mf_left + 0.4}] [expr {$mf_track(VSS2) + 0.2}]
@@ -585,11 +633,13 @@ pin VSS m4 [expr {$frame_left - 0.3}] 8.0 [expr {$frame_left + 0.3}] 8.6
 save cf_array
 puts "layout: cf_array placed and wired"
 
-# Input device XM1, interdigitated, source and bulk on VDD
+# Input device XM1, interdigitated, source on S1 and bulk on VDD, with its
+# source switch XMSS above it
 
 set finger_width [expr {double($input_width) / $input_fingers}]
 device xm1_device sky130_fd_pr__pfet_01v8_lvt w $finger_width l $input_length \
     nf $input_fingers viagt 100 viagb 100
+device xmss_device sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 40 topc 1 botc 0 viagl 100
 
 load input_device
 place xm1_device xm1 0 0
@@ -604,7 +654,7 @@ set ring_x [expr {(($input_fingers - 1) * $finger_pitch + $input_length + 1.43) 
 set first_contact [expr {-$input_fingers / 2.0 * $finger_pitch}]
 set last_contact [expr {-$first_contact}]
 
-# Put the even contacts, both outer ones among them, on VDD and the odd on N1
+# Put the even contacts, both outer ones among them, on S1 and the odd on N1
 hwire m2 [expr {$half_width / 2.0}] [expr {$first_contact - 0.3}] [expr {$last_contact + 0.3}] \
     [expr {$half_width - 0.6}]
 hwire m2 [expr {-$half_width / 2.0}] [expr {$first_contact - 0.3}] [expr {$ring_x + 1.5}] \
@@ -623,70 +673,98 @@ for {set finger 2} {$finger < $input_fingers} {incr finger 5} {
     via1 [expr {$first_contact + ($finger + 0.5) * $finger_pitch}] [expr {-$gate_y}]
 }
 
-# Tie the sources and the guard ring up to a VDD strap
+# Tie the guard ring up to a VDD strap
 set strap_y [expr {$ring_y + 1.2}]
 hwire m2 $strap_y [expr {-$ring_x}] $ring_x 0.6
 foreach fraction {-0.8 -0.4 0.0 0.4 0.8} {
     set x [expr {$first_contact + round((1 + $fraction) * $input_fingers / 4.0) * 2 * $finger_pitch}]
     via1 $x $ring_y
-    vwire m2 $x [expr {$half_width / 2.0}] $strap_y 0.32
+    vwire m2 $x $ring_y $strap_y 0.32
 }
+
+# Place XMSS with a small gap between the two guard rings, and fill the
+# nwell across the gap so that both devices share one well
+set switch_contacts {}
+foreach rect [cell_rects xmss_device pdiffc] {
+    lappend switch_contacts [expr {([lindex $rect 0] + [lindex $rect 2]) / 2.0}]
+}
+set switch_contacts [lsort -real $switch_contacts]
+set switch_gates {}
+foreach rect [cell_rects xmss_device polycont] {
+    lappend switch_gates [expr {([lindex $rect 0] + [lindex $rect 2]) / 2.0}]
+}
+set switch_gates [lsort -real $switch_gates]
+lassign [bounds [cell_rects xmss_device nsubdiffcont]] switch_left switch_bottom switch_right switch_top
+lassign [bounds [cell_rects xmss_device nwell]] well_left - well_right well_bottom
+lassign [bounds [cell_rects xm1_device nwell]] - - - input_well_top
+set switch_y [grid [expr {$ring_y + 0.085 + 0.45 - $switch_bottom}]]
+place xmss_device xmss 0 $switch_y
+rect nwell $well_left [expr {$input_well_top - 0.2}] $well_right [expr {$switch_y + $well_bottom + 0.2}]
+
+# Strap the XMSS contacts: the even ones on VDD above the middle, the odd
+# ones on S1 below it
+set switch_first [lindex $switch_contacts 0]
+set switch_last [lindex $switch_contacts end]
+set index 0
+foreach x $switch_contacts {
+    via1_stripe $x [expr {$switch_y + ($index % 2 ? -1.25 : 1.25)}]
+    incr index
+}
+rect m2 [expr {$switch_first - 0.13}] [expr {$switch_y + 0.3}] [expr {$switch_last + 0.13}] [expr {$switch_y + 2.2}]
+rect m2 [expr {$switch_first - 0.13}] [expr {$switch_y - 2.2}] [expr {$switch_last + 0.13}] [expr {$switch_y - 0.3}]
+
+# Join the two S1 straps with a metal3 plate and rows of via2. S1 carries
+# the whole input current, so the plate and the many vias keep its
+# resistance well below an ohm.
+rect m3 [expr {$first_contact - 0.2}] 0.5 [expr {$last_contact + 0.2}] 2.0
+rect m3 [expr {$switch_first - 0.2}] 0.5 [expr {$switch_last + 0.2}] [expr {$switch_y - 0.4}]
+for {set contact 0} {$contact <= $input_fingers} {incr contact} {
+    set x [expr {$first_contact + $contact * $finger_pitch}]
+    via2 $x 0.7
+    via2 $x 1.8
+}
+for {set contact 1} {$contact < [llength $switch_contacts]} {incr contact 2} {
+    set x [lindex $switch_contacts $contact]
+    via2 $x [expr {$switch_y - 1.85}]
+    via2 $x [expr {$switch_y - 0.65}]
+}
+
+# Strap the XMSS gates, which have contacts above and below the fingers
+# in turn, and join both straps to PD outside the guard ring on the right
+set pd_x [expr {$switch_right + 0.75}]
+set pd_y [grid [expr {$switch_y + $switch_top + 0.75}]]
+lassign [bounds [cell_rects xmss_device polycont]] - gate_bottom - gate_top
+set gate_offset [expr {($gate_top - $gate_bottom) / 2.0 - 0.085}]
+foreach side {1 -1} {
+    hwire m1 [expr {$switch_y + $side * $gate_offset}] [expr {[lindex $switch_gates 0] - 0.1}] \
+        [expr {$pd_x + 0.115}] 0.23
+}
+vwire m1 $pd_x [expr {$switch_y - $gate_offset - 0.115}] $pd_y 0.23
+via12 $pd_x $pd_y
+hwire m3 $pd_y [expr {-$ring_x - 1.5}] [expr {$pd_x + 0.2}] 0.4
+
+# Bring VDD up to a strap at the top of the cell: the XM1 strap at both ends,
+# the XMSS sources in five places and the XMSS guard ring on the left
+set supply_y [grid [expr {$pd_y + 1.3}]]
+hwire m2 $supply_y [expr {-$ring_x}] $ring_x 1.2
+foreach side {-1 1} {
+    vwire m2 [expr {$side * ($ring_x - 0.3)}] $strap_y $supply_y 0.6
+}
+foreach x {-8.0 -4.0 0.0 4.0 8.0} {
+    vwire m2 $x [expr {$switch_y + 1.25}] $supply_y 0.6
+}
+via1_stripe [expr {$switch_left + 0.085}] $switch_y
+hwire m2 $switch_y [expr {-$ring_x + 0.3}] [expr {$switch_left + 0.085}] 0.32
 
 # Label the ports of the input device
 pin IN m2 [expr {-$ring_x - 1.5}] [expr {-$gate_y - 0.16}] [expr {-$ring_x - 1.1}] [expr {-$gate_y + 0.16}]
 pin N1 m2 [expr {$ring_x + 1.1}] [expr {-$half_width + 0.3}] [expr {$ring_x + 1.5}] -0.3
-pin VDD m2 [expr {-$ring_x}] [expr {$strap_y - 0.3}] [expr {-$ring_x + 0.6}] [expr {$strap_y + 0.3}]
+pin VDD m2 [expr {-$ring_x}] [expr {$supply_y - 0.6}] [expr {-$ring_x + 0.6}] [expr {$supply_y + 0.6}]
+pin PD m3 [expr {-$ring_x - 1.5}] [expr {$pd_y - 0.2}] [expr {-$ring_x - 1.1}] [expr {$pd_y + 0.2}]
 save input_device
 puts "layout: input_device placed and wired (W = $input_width, L = $input_length, nf = $input_fingers)"
 
 # Rest of the charge amplifier
-
-# Rectangles of one layer in a saved cell, in um
-proc cell_rects {cell layer} {
-    set file [open $cell.mag]
-    set text [read $file]
-    close $file
-    set rects {}
-    set inside 0
-    foreach line [split $text \n] {
-        if {[string match "<< * >>" $line]} {
-            set inside [expr {[lindex $line 1] eq $layer}]
-        } elseif {$inside && [lindex $line 0] eq "rect"} {
-            lappend rects [lmap value [lrange $line 1 4] {expr {$value * 0.005}}]
-        }
-    }
-    return $rects
-}
-
-# Bounds of a list of rectangles: left, bottom, right, top
-proc bounds {rects} {
-    set left 1e9
-    set bottom 1e9
-    set right -1e9
-    set top -1e9
-    foreach rect $rects {
-        lassign $rect x1 y1 x2 y2
-        set left [expr {min($left, $x1)}]
-        set bottom [expr {min($bottom, $y1)}]
-        set right [expr {max($right, $x2)}]
-        set top [expr {max($top, $y2)}]
-    }
-    return [list $left $bottom $right $top]
-}
-
-# Via1 landings that fit a contact stripe (narrow across) and a gate
-# contact (raised, so that metal1 keeps its distance to the stripes)
-proc via1_stripe {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    square via1 $x $y 0.26
-}
-
-proc via1_gate {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    square via1 $x $y 0.26
-}
 
 # Draw a transistor with its gate contacts on top and the left side of its
 # guard ring on metal1, and keep where its contacts are
@@ -739,6 +817,20 @@ proc res {cell length strips} {
         left $bottom bottom [expr {-$right}] right $top top [expr {-$left}] bulk VSS]
 }
 
+# Draw a MIM capacitor for a row. Both plates come up on metal4 and drop to
+# metal2 just above the bottom plate: the top plate on the left, the bottom
+# plate on the right.
+proc cap {cell size} {
+    global part
+    device $cell sky130_fd_pr__cap_mim_m3_1 w $size l $size
+    lassign [bounds [cell_rects $cell metal3]] left bottom right top
+    lassign [bounds [cell_rects $cell mimcapcontact]] contact_left - contact_right -
+    lassign [bounds [cell_rects $cell via3]] via_left - via_right -
+    set plates [list [expr {($contact_left + $contact_right) / 2.0}] [expr {($via_left + $via_right) / 2.0}]]
+    set part($cell) [dict create kind cap plates $plates edge $top \
+        left $left bottom $bottom right $right top [expr {$top + 1.8}]]
+}
+
 # Place a part by the lower left corner of its guard ring, wire its
 # contacts up to metal2, and return its pins as net, x, y
 proc place_part {cell instance x y nets} {
@@ -751,7 +843,23 @@ proc place_part {cell instance x y nets} {
         return [res_pins $data $ox $oy $nets]
     }
     place $cell $instance $ox $oy
+    if {[dict get $data kind] eq "cap"} {
+        return [cap_pins $data $ox $oy $nets]
+    }
     return [mos_pins $data $ox $oy $nets]
+}
+
+# Capacitor pins: a metal4 stub from each plate, with its via down to metal2
+proc cap_pins {data ox oy nets} {
+    set pin_y [expr {$oy + [dict get $data edge] + 1.5}]
+    set pins {}
+    foreach net $nets plate [dict get $data plates] width {0.6 0.48} {
+        set x [expr {$ox + $plate}]
+        rect m4 [expr {$x - $width / 2.0}] $oy [expr {$x + $width / 2.0}] [expr {$pin_y + 0.165}]
+        via23 $x $pin_y
+        lappend pins [list $net $x $pin_y]
+    }
+    return $pins
 }
 
 # Transistor pins. One finger: each contact goes out sideways on metal2.
@@ -900,21 +1008,30 @@ proc channel {name base pins order} {
     return [expr {$base + ([llength $order] - 1) * $pitch}]
 }
 
-# Draw the amplifier devices. The wide ones keep the finger width of the
-# schematic, and XM3 is split into two parallel devices of 26 and 25
-# fingers so that each fits across the core.
+# Draw the amplifier devices. Most keep the finger width of the schematic.
+# XM3 is split into two parallel devices of 26 and 25 fingers so that each
+# fits across the core, and XM3C has 24 fingers of 10 um instead of 48 of
+# 5 um, so that it shares a row with the VNC filter.
 set nfet sky130_fd_pr__nfet_01v8
 set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8_lvt
+set pfet_svt sky130_fd_pr__pfet_01v8
 mos csa_m2 $pfet 5 1.5 96
 mos csa_m3a $nfet 4 8 26
 mos csa_m3b $nfet 4 8 25
-mos csa_m3c $nfet 5 2 24
-mos csa_mlm $nfet_lvt 7 1 8
-mos csa_mhd $nfet 2 4 4
+mos csa_m3c $nfet 10 3 24
+mos csa_mlm $nfet_lvt 4.5 1 4
+mos csa_mhd $nfet 10 4
+mos csa_mka $nfet 6 4
 mos csa_mrp $pfet 4.2 4 2
+mos csa_mrd $pfet 9.6 4 4
+mos csa_mds $pfet 0.42 2
+mos csa_mh $pfet 1.5 2.1
+mos csa_mcsb $pfet_svt 2 0.15
 mos csa_m4 $nfet 6 8
-mos csa_m5 $pfet 4.1 1.5
+mos csa_m5 $pfet 5 1.5 4
+mos csa_replica_n $nfet 4.2 4
+mos csa_replica_p $pfet 4.2 4
 mos csa_switch_n $nfet 0.42 0.15
 mos csa_bypass_n $nfet 2 0.15
 mos csa_switch_p $pfet 0.42 0.35
@@ -927,18 +1044,22 @@ mos csa_sink_n $nfet 2 4
 mos csa_long_n $nfet 0.42 8
 mos csa_shift_p $pfet 2.1 4
 mos csa_mirror_n $nfet 0.42 4
-mos csa_mirror_p $pfet 0.42 4
 mos csa_nb_p $pfet 2 0.5
 
 # Resistors as series strips: the reset resistor (2 x 1200 um), the
-# cascode filter (2 x 160 um) and the load cascode filter (2 x 300 um)
+# cascode filter (2 x 56 um) and its feed from VDD (1500 um), and the load
+# cascode filter (2 x 300 um)
 res csa_rsw 200 12
-res csa_rcs 80 4
-res csa_rnb 150 4
+res csa_rcs 14 4
+res csa_rcsb 75 20
+res csa_rnb 75 8
+
+# Capacitor from SWM to OUT
+cap csa_crs 3.4
 
 # Filter and hold capacitors
-device csa_clf sky130_fd_pr__cap_mim_m3_1 w 70 l 70
-device csa_ccf sky130_fd_pr__cap_mim_m3_1 w 45 l 45
+device csa_clf sky130_fd_pr__cap_mim_m3_1 w 100 l 130
+device csa_ccf sky130_fd_pr__cap_mim_m3_1 w 90 l 120
 device csa_c10 sky130_fd_pr__cap_mim_m3_1 w 10 l 10
 foreach cap {csa_clf csa_ccf csa_c10} {
     set cap_plate($cap) [bounds [cell_rects $cap metal3]]
@@ -949,13 +1070,15 @@ foreach cap {csa_clf csa_ccf csa_c10} {
 
 load core
 set core_width 245.0
-set vdd_rail 217.4
 
-# Place the blocks, the arrays at the height where their tracks line up
+# Place the blocks above the amplifier rows, which end below array_base,
+# the arrays at the height where their tracks line up
+set array_base 188.0
 set input_x 22.0
-set input_y 205.0
+set input_y [expr {$array_base + 19.0}]
 set cf_x 46.0
-set cf_y 190.0
+set cf_y [expr {$array_base + 4.0}]
+set vdd_rail [expr {$input_y + $supply_y}]
 set mf_x 140.0
 set mf_y [expr {$cf_y + $cf_track(OUT) - $mf_track(OUT)}]
 place shaper1 xshaper1 0 0
@@ -963,11 +1086,9 @@ place input_device xinput $input_x $input_y
 place cf_array xcf $cf_x $cf_y
 place mf_array xmf $mf_x $mf_y
 
-# Wire VDD: top rail, input device, and a strap down the right edge to shaper1
+# Wire VDD: top rail over the input device's strap, and a strap down the
+# right edge to shaper1
 hwire m2 $vdd_rail 0 $core_width 1.2
-foreach offset {-10.0 10.0} {
-    vwire m2 [expr {$input_x + $offset}] [expr {$input_y + $strap_y}] $vdd_rail 0.6
-}
 hwire m2 36.2 [expr {$shaper_width - 0.5}] 243.9 1.2
 via2 243.5 36.2
 via2 243.5 $vdd_rail
@@ -980,7 +1101,7 @@ set in_jog [expr {$cf_x + $cf_left + 0.25}]
 hwire m2 $in_y 0 [expr {$input_x - $ring_x - 1.0}] 0.32
 path m2 0.4 [expr {$input_x + $ring_x + 1.0}] $in_y $in_jog $in_y $in_jog [expr {$cf_y + $cf_track(IN)}]
 via2 $in_jog [expr {$cf_y + $cf_track(IN)}]
-vwire m2 $in_jog 186.0 $in_y 0.4
+vwire m2 $in_jog $array_base $in_y 0.4
 
 # Wire TP from the left edge to the test capacitor
 hwire m3 [expr {$cf_y + $cf_track(TP)}] 0 [expr {$cf_x + $cf_left + 0.2}] 0.4
@@ -1010,7 +1131,8 @@ hwire m2 $rail(ISH1) $shaper_width $core_width 0.4
 
 # Device rows of the amplifier, bottom to top, each part with the nets of
 # its pins: first and second contact (even and odd contacts of a
-# multi-finger device), then the gate
+# multi-finger device), then the gate. A capacitor has its top plate
+# first.
 set rows {
     logic {
         csa_switch_n xmpd {ICSA VSS PD}
@@ -1020,14 +1142,12 @@ set rows {
         csa_logic_p xmp2 {RSTN NORM RST}
         csa_switch_n xmn3 {RSTA VSS RSTN}
         csa_logic_p xmp3 {RSTA VDD RSTN}
-        csa_switch_n xmn4 {PDN VSS PD}
-        csa_logic_p xmp4 {PDN VDD PD}
         csa_nb_p xmnb {NBS VDD PD}
         csa_long_n xmnd {VNC VSS VNC}
         csa_mirror_n xmrs {VRP VSS IAON}
         csa_sink_n xma0 {IAON VSS IAON}
         csa_sink_n xmlb {LSA VSS IAON}
-        csa_sink_n xmka {ICAS VSS IAON}
+        csa_mka xmka {ICAS VSS IAON}
         skip 204.0 {}
         csa_long_n xmlf {VDD LSA VBL}
         csa_switch_n xmsh {SUM SH1 RSTA}
@@ -1042,10 +1162,14 @@ set rows {
         csa_leak_n xmcr {VCG ICAS CRG}
         csa_m5 xm5 {ICAS VCS ICAS}
         csa_shift_p xmlp {VLS VDD VRP}
-        csa_mirror_p xmro {VG VDD VRP}
-        csa_mhd xmhd {VSS OUT IAON}
+        csa_replica_p xmro {VG VDD VRP}
+        csa_replica_n xmr {VLS VG VG}
         csa_mlm xmlm {LSA VLS VLS}
         csa_m4 xm4 {ICSA VSS ICSA}
+        csa_mhd xmhd {VSS OUT IAON}
+        csa_mrd xmrd {VDD SWD VRP}
+        csa_mds xmds {SWD SWM PD}
+        csa_crs xcrs {SWM OUT}
     }
     leak {
         csa_leak_diode xmlrr {LRG ICSA LRG}
@@ -1053,7 +1177,9 @@ set rows {
         csa_leak_source xmlrp {LRG VDD VRP}
         csa_leak_source xmcrp {CRG VDD VRP}
         csa_mrp xmrp {VDD VRP VRP}
-        csa_rcs xrcs {VDD VCS}
+        csa_rcs xrcs {VCSB VCS}
+        csa_rcsb xrcsb {VDD VCSB}
+        csa_mcsb xmcsb {VCSB VDD PD}
     }
     cascode {
         csa_rnb xrnb {NBS VNC}
@@ -1072,14 +1198,14 @@ set rows {
         csa_m2 xm2 {n1 OUT VCG}
         csa_logic_p xmsw {IN SWM RSTN}
         csa_dummy_p xmdm {IN IN RSTA}
-        csa_switch_p xmph {n1 OUT PDN}
+        csa_mh xmh {VDD n1 IN}
     }
 }
 
 # Lines that enter a channel from outside: VBL and SH1 from shaper1 on the
 # right, IN from above. Each is listed as a pin.
 set entries(logic) {{VBL 235.0 40.0} {SH1 236.2 41.0}}
-set entries(input) [list [list IN $in_jog 186.0]]
+set entries(input) [list [list IN $in_jog $array_base]]
 
 # Place the rows, each with its channel above it
 set y 42.0
@@ -1105,7 +1231,7 @@ foreach {name parts} $rows {
         if {$net in [concat $control $supply $analog]} {
             continue
         }
-        if {$net in {PD RST NORM RSTN RSTA PDN}} {
+        if {$net in {PD RST NORM RSTN RSTA}} {
             lappend control $net
         } elseif {$net in {VSS VDD}} {
             lappend supply $net
@@ -1134,18 +1260,17 @@ foreach {name parts} $rows {
     }
 }
 puts "layout: rows end at y = [format %.2f $y]"
-if {$y > 186.3} {
+if {$y > $array_base + 0.3} {
     error "the amplifier rows reach y = $y, into the arrays above them"
 }
 
 # Spines on metal4: fixed where a net comes from outside the rows, the
 # rest in a bundle on the right for every net in more than one channel.
 set vg_spine 209.6
-set vls_spine 211.0
 set out_spine 213.0
 set vnc_spine 215.2
 array set spine [list VSS 0.9 VDD 237.6 n1 38.7 VCG 20.0 VLG 133.0 \
-    VG $vg_spine VLS $vls_spine OUT $out_spine VNC $vnc_spine]
+    VG $vg_spine OUT $out_spine VNC $vnc_spine]
 # The control lines take the right end of the bundle, next to VDD and away
 # from the analog spines, since their swing couples into SWM and IN.
 set bundle 216.4
@@ -1154,7 +1279,7 @@ foreach net [lsort [array names channels_of]] {
     if {[llength $channels_of($net)] < 2 || [info exists spine($net)]} {
         continue
     }
-    if {$net in {PD RST NORM RSTN RSTA PDN}} {
+    if {$net in {PD RST NORM RSTN RSTA}} {
         set spine($net) $control_bundle
         set control_bundle [expr {$control_bundle - 1.0}]
     } else {
@@ -1177,6 +1302,19 @@ foreach net {PD RST ICSA ICAS IAON} {
 set extra_end(logic,SUM) $sum_column
 set extra_end(load_a,VSS) 60.0
 
+# Run VSS as far as the control spines, so that it shields the control
+# tracks from the analog ones over their whole length
+foreach {name parts} $rows {
+    if {"VSS" ni $row_order($name)} {
+        continue
+    }
+    foreach net $row_order($name) {
+        if {$net in {PD RST NORM RSTN RSTA} && [info exists spine($net)]} {
+            lappend extra_end($name,VSS) $spine($net)
+        }
+    }
+}
+
 # Draw the channels
 foreach {name parts} $rows {
     channel $name $row_base($name) $row_pins($name) $row_order($name)
@@ -1198,11 +1336,17 @@ path m4 0.4 244.75 [rs_strip 1] 244.75 41.0 242.0 41.0
 via23 242.0 41.0
 hwire m2 41.0 236.2 242.0 0.26
 
-# Take n1, VG, VLS and OUT off their lines onto their spines
+# Take PD up the left edge on metal4 to XMSS, clear of the analog nets
+set pd_edge 2.1
+via3 $pd_edge $track(logic,PD)
+vwire m4 $pd_edge [expr {$track(logic,PD) - 0.2}] [expr {$input_y + $pd_y + 0.2}] 0.4
+via3 $pd_edge [expr {$input_y + $pd_y}]
+hwire m3 [expr {$input_y + $pd_y}] [expr {$pd_edge - 0.2}] [expr {$input_x - $ring_x - 1.3}] 0.4
+
+# Take n1, VG and OUT off their lines onto their spines
 via23 $spine(n1) [expr {$input_y - $half_width / 2.0}]
 set spine_end(n1) [expr {$input_y - $half_width / 2.0}]
-hwire m2 [expr {$mf_y + $mf_track(VLS)}] $mf_end [expr {$vls_spine + 0.3}] 0.4
-foreach net {VG VLS OUT} {
+foreach net {VG OUT} {
     set y [expr {$mf_y + $mf_track($net)}]
     via23 $spine($net) $y
     set spine_end($net) $y
@@ -1212,9 +1356,9 @@ foreach net {VG VLS OUT} {
 vwire m4 60.0 [expr {$track(load_a,VSS) - 0.2}] [expr {$cf_y + $frame_bottom}] 0.6
 via3 60.0 $track(load_a,VSS)
 
-# Filter and hold capacitors above the core, bottom plates on metal3 at
-# y = 219.5. CCF has its bottom plate on VDD, the others on VSS.
-set cap_y 219.5
+# Filter and hold capacitors above the core, bottom plates on metal3 just
+# above the VDD rail. CCF has its bottom plate on VDD, the others on VSS.
+set cap_y [expr {$vdd_rail + 2.1}]
 proc place_cap {cap instance top_left top_right} {
     global cap_plate cap_top cap_y
     lassign $cap_plate($cap) plate_left plate_bottom
@@ -1227,8 +1371,8 @@ proc place_cap {cap instance top_left top_right} {
     place $cap $instance $x [expr {$cap_y - $plate_bottom}]
     return [list [expr {$x + $left}] [expr {$x + $right}] [expr {$cap_y - $plate_bottom + $top}]]
 }
-lassign [place_cap csa_ccf xccf 15.0 ""] ccf_left ccf_right ccf_top
-lassign [place_cap csa_clf xclf "" [expr {$spine(VLG) + 1.0}]] clf_left clf_right clf_top
+lassign [place_cap csa_ccf xccf 2.0 ""] ccf_left ccf_right ccf_top
+lassign [place_cap csa_clf xclf 96.0 ""] clf_left clf_right clf_top
 lassign [place_cap csa_c10 xcvg "" [expr {$vg_spine + 0.5}]] cvg_left cvg_right cvg_top
 lassign [place_cap csa_c10 xcnf [expr {$vnc_spine - 0.5}] ""] cnf_left cnf_right cnf_top
 foreach net {VCG VLG VG VNC} {
@@ -1286,7 +1430,7 @@ pin CSAOUT m2 $edge [expr {$mf_y + $mf_track(OUT) - 0.2}] $core_width [expr {$mf
 pin SUM m2 $edge 119.8 $core_width 120.2
 foreach net {VG VLG VCG VNC} {
     set x $spine($net)
-    pin $net m4 [expr {$x - 0.2}] 188.0 [expr {$x + 0.2}] 188.6
+    pin $net m4 [expr {$x - 0.2}] [expr {$array_base + 2.0}] [expr {$x + 0.2}] [expr {$array_base + 2.6}]
 }
 save core
 puts "layout: core placed and wired"

@@ -978,11 +978,16 @@ def wake(sheet):
 
     sheet.add("## Wake sequence", "",
               "Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, "
-              "the input is held, and the replica of the feedback MOSFET stays biased from the "
-              "always-on reference. To wake the channel, drive PD low at t0 and RST low at "
-              "t0 + 5 us. HIT stays low while PD or RST is high, and the shaper output must be "
-              "within 5 mV of its settled value by t0 + 20 us. After the supply first comes up "
-              "with PD high, wait for the power-on settling time before the first wake.", "")
+              "the input device is cut off at its source, a small replica of it holds IN near "
+              "its active level, and the cascode bias and the replica of the feedback MOSFET "
+              "stay biased from the always-on reference. To wake the channel, drive PD low at "
+              "t0 and RST low at t0 + 10 us (at most t0 + 15 us). While RST is high a current "
+              "into the reset resistor sets the amplifier output about 0.25 V below IN, and Cf "
+              "holds that drop when RST falls, so the amplifier keeps its full gain while its "
+              "output walks to its working level. HIT stays low while PD or RST is high, and "
+              "the shaper output is within 5 mV of its settled value by t0 + 20 us. After the "
+              "supply first comes up with PD high, wait for the power-on settling time before "
+              "the first wake.", "")
     t0 = timing["pd_fall"]
     figure, panels = new_figure(4, 1, sharex=True)
     t_us = [(t - t0) * 1e6 for t in timing["times"]]

@@ -1,6 +1,6 @@
 # Mitpix
 
-Mitpix is one photon-counting channel of a hybrid X-ray imager with 1 mm pixels, on SKY130, meant to become a hard macro. So far only its core (the charge amplifier and the first shaper stage) is drawn, checked and extracted. The second shaper stage, the comparator, the trim DAC and the bias are schematics, and the channel has no layout of its own yet. Holes from a bump-bonded silicon pixel (700 fF, with 200 fF of bond and pad, leaking 1 to 60 pA) enter a charge amplifier with a self-adaptive continuous reset. The amplifier is a wide-swing telescopic cascode, whose cascode gate follows a replica of the cascode so that the input device keeps about 0.33 V at every corner, and the gate lines of its load and cascode are filtered below 300 Hz by long MOS resistors in weak inversion. An N = 20 copy of the feedback MOSFET and of Cf drives the first shaper stage with 20 times the input current, which gives current gain and pole-zero cancellation with no tuning. A second stage completes a CR-RC2 shaper of 1 us peaking, and a continuous-time comparator with a 6-bit trim DAC turns each pulse above the global threshold into a HIT pulse for the pixel counter. The channel runs from 1.7 to 1.9 V over -40 to 70 C and sleeps between frames.
+Mitpix is one photon-counting channel of a hybrid X-ray imager with 1 mm pixels, on SKY130, meant to become a hard macro. So far only its core (the charge amplifier and the first shaper stage) is drawn, checked and extracted. The second shaper stage, the comparator, the trim DAC and the bias are schematics, and the channel has no layout of its own yet. Holes from a bump-bonded silicon pixel (700 fF, with 200 fF of bond and pad, leaking 1 to 60 pA) enter a charge amplifier with a self-adaptive continuous reset. The amplifier is a wide-swing telescopic cascode, whose cascode gate follows a replica of the cascode so that the input device keeps about 0.37 V at every corner, and the gate lines of its load and cascode are filtered below 300 Hz by long MOS resistors in weak inversion. While RST is high a small current into the reset resistor sets the amplifier output about 0.25 V below its input, so that the amplifier keeps its gain from the moment RST falls. An N = 20 copy of the feedback MOSFET and of Cf drives the first shaper stage with 20 times the input current, which gives current gain and pole-zero cancellation with no tuning. A second stage completes a CR-RC2 shaper of 1 us peaking, and a continuous-time comparator with a 6-bit trim DAC turns each pulse above the global threshold into a HIT pulse for the pixel counter. The channel runs from 1.7 to 1.9 V over -40 to 70 C and sleeps between frames.
 
 ```
             VDD  PD RST                     VBL        VTHR   TRIM[5:0]
@@ -17,39 +17,41 @@ Mitpix is one photon-counting channel of a hybrid X-ray imager with 1 mm pixels,
 
 ## Results
 
-Every figure below is from the sign-off runs `signoff run signoff/core.toml` and `signoff run signoff/mitpix.toml` (`make signoff`) at commit 5937a54, run by `.ci/run` in a clean clone with an empty HOME. In both runs the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. Every charge bench reads the test capacitance of the channel itself, so a 1 fC pulse is 1 fC into IN. The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run) gives every figure with its plots and its tag (model, schematic or extracted), and `doc/results.md` every corner and point. Rows that the specification gives at tt alone say so and why. A row marked open is listed, with its reason, in `signoff/pending`. The whole of that CI run took 16.7 minutes on 8 cores and 103.5 CPU-minutes (see below).
+The figures below come from `make signoff` on this machine with the circuit of this commit, except the rows marked (a), which come from `signoff sim` runs of `signoff/mitpix.toml` (extracted core) after the last two changes of the circuit (the cascode bias current and the order of the count bench's noise run). `.ci/run` repeats every run in a clean clone. In every run the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. Every charge bench reads the test capacitance of the channel itself, so a 1 fC pulse is 1 fC into IN. `doc/results.md` and the datasheet (`doc/datasheet.md`) are from the earlier run at commit 5937a54 and are not regenerated yet. Rows that the specification gives at tt alone say so and why. A row marked open is listed, with its reason, in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run and netlist | Status |
 |---|---|---|---|---|---|---|
-| ENC at 1 us, 5 pA (core configuration) | at most 150 e- | 70 e- | 57 e- | 84 e- | `core.toml`, extracted core | met (stretch row of 100 e- met too) |
-| Peaking time (tt only, the ENC row is defined at nominal peaking) | 0.9 to 1.1 us | 1.059 us |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Threshold, trim at mid-code (tt only, VTHR is set there and held) | 0.48 to 0.52 fC | 0.498 fC |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
+| ENC at 1 us, 5 pA (core configuration) | at most 150 e- | 66 e- | 52 e- | 78 e- | `core.toml`, extracted core | met (stretch row of 100 e- met too) |
+| Peaking time (tt only, the ENC row is defined at nominal peaking) | 0.9 to 1.1 us | 1.075 us |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Threshold, trim at mid-code (tt only, VTHR is set there and held) | 0.48 to 0.52 fC | 0.501 fC |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Hits from twenty 1 fC pulses | exactly 20 | 20 | 20 | 20 | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Hits from twenty 0.25 fC pulses | none | 0 | 0 | 0 | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Baseline shift, 1 to 60 pA | at most 5 mV | 2.56 mV | 2.93 mV | 2.23 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Baseline 20 us after PD falls (worse of 1 and 60 pA) | at most 5 mV | 0.50 mV | 0.43 mV | 1.18 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Active power (tt only, as specified) | at most 0.6 mW | 0.369 mW |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Power-down current (tt only, as specified) | at most 2 uA | 0.89 uA |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Charge amplifier phase margin (worse of RST low and high) | at least 60 deg | 73.4 | 89.7 | 90.7 | `mitpix.toml`, extracted core, other blocks schematic | met |
-| First shaper stage phase margin | at least 60 deg | 69.9 | 77.8 | 63.7 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Baseline shift, 1 to 60 pA | at most 5 mV | 2.55 mV | 2.93 mV | 2.23 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Baseline 20 us after PD falls (worse of 1 and 60 pA) (a) | at most 5 mV | 0.11 mV | 0.25 mV | 0.09 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Active power (tt only, as specified) (a) | at most 0.6 mW | 0.380 mW |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Power-down current (tt only, as specified) (a) | at most 2 uA | 1.37 uA |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Charge amplifier phase margin (worse of RST low and high) (a) | at least 60 deg | 89.7 | 105.4 | 83.6 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| First shaper stage phase margin | at least 60 deg | 68.4 | 76.2 | 62.3 | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Second shaper stage phase margin | at least 60 deg | 81.9 | 109.5 | 64.0 | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Bias start-up | at most 5 us | 1.26 us | 1.81 us | 0.86 us | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Model peak for 1 fC against the transistors (the specification's row at tt, a project row at every corner) | at most 5 % | 1.29 % | 1.03 % | 0.97 % | `mitpix.toml`, model from block runs against the extracted core | met |
-| Threshold dispersion after trim, 200 mismatch samples (tt only, mismatch is drawn where the threshold is set) | at most 100 e- | 24.6 e- |  |  | `mitpix.toml`, model search on the transfer from the extracted channel and the comparator block | met (stretch row of 60 e- met too; 601 e- before trim) |
-| Trim searches ending at code 0 or 63 | none | 0 of 200 |  |  | `mitpix.toml`, as above | met (final codes 5 to 57) |
-| Smallest trim step, single bits and major carries, no mismatch | at least 0.5 LSB | 0.97 LSB |  |  | `mitpix.toml`, comparator block run (schematic) | met |
-| Model threshold against the transistor pulse search, three mismatch samples | at most 0.5 LSB | 0.06 to 0.26 LSB |  |  | `mitpix.toml`, model and extracted core | met |
+| Bias start-up | at most 5 us | 1.26 us | 1.82 us | 0.87 us | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Model peak for 1 fC against the transistors (the specification's row at tt, a project row at every corner) | at most 5 % | 0.73 % | 0.60 % | 0.27 % | `mitpix.toml`, model from block runs against the extracted core | met |
+| Threshold dispersion after trim, 200 mismatch samples (tt only, mismatch is drawn where the threshold is set) | at most 100 e- | 27.2 e- |  |  | `mitpix.toml`, model search on the transfer from the extracted channel and the comparator block | met (stretch row of 60 e- met too) |
+| Trim searches ending at code 0 or 63 | none | 0 of 200 |  |  | `mitpix.toml`, as above | met |
+| Smallest trim step, single bits and major carries, no mismatch | at least 0.5 LSB | 0.95 LSB |  |  | `mitpix.toml`, comparator block run (schematic) | met |
+| Model threshold against the transistor pulse search, three mismatch samples | at most 0.5 LSB | 0.08 to 0.40 LSB |  |  | `mitpix.toml`, model and extracted core | met |
 | Trim logic bench and reset test (Icarus, no corner) | no failure, no X or Z | 0 and 0 |  |  | `mitpix.toml`, RTL against the model | met |
 | Trim logic routed, slow and fast corners, 5 % derate | no violation, slack at least 0 | 0 violations, setup 36.7 ns, hold 0.105 ns |  |  | `mitpix.toml`, ORFS on sky130hd | met |
-| Input minus amplifier output at 1 pA | at least 150 mV | 516 mV | 256 mV | 712 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
-| VBL minus amplifier output at 1 pA | at least 100 mV | 216 mV | 246 mV | 168 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Amplifier open-loop gain, worst of 1 pA, 160 pA and reset level | at least 60 dB | 54.9 dB | 58.1 dB | 35.0 dB | `mitpix.toml`, extracted core, other blocks schematic | open at every corner |
-| HIT edges during the wake (worse of 1 and 60 pA) | none | 0 | 0 | 0 | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Hits from twenty 1 fC pulses after the wake (worse of 1 and 60 pA) | exactly 20 | 20 | 20 | 19 | `mitpix.toml`, extracted core, other blocks schematic | open at ff_hot, 1 pA |
-| Power-on settling, PD high | at most 4000 us | 149 us | 530 us | 52 us | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Input minus amplifier output at 1 pA | at least 150 mV | 454 mV | 197 mV | 658 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
+| VBL minus amplifier output at 1 pA | at least 100 mV | 154 mV | 188 mV | 113 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Amplifier open-loop gain at 1 kHz, worst of 1 pA, 160 pA and the reset level (a) | at least 60 dB | 62.5 dB | 64.1 dB | 60.5 dB | `mitpix.toml`, extracted core, other blocks schematic | met |
+| HIT edges during the wake (worse of 1 and 60 pA) (a) | none | 0 | 0 | 0 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Hits from twenty 1 fC pulses after the wake (worse of 1 and 60 pA) (a) | exactly 20 | 20 | 20 | 20 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Lowest single 1 fC pulse 0.04 to 1 ms after a wake, 1 pA, against awake | at least 90 % | 100.2 % | 100.1 % | 99.2 % | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Hits from those four single pulses | exactly 4 | 4 | 4 | 4 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| IN in power-down minus IN awake (a) | within 100 mV | -26 mV | 0.6 mV | -37 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Worst bias line error as RST falls (a) | at most 5 mV | 0.83 mV | 2.49 mV | 0.65 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Power-on settling, PD high | at most 4000 us | 31 us | 79 us | 13 us | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Hits under mismatch, 12 samples at tt, both trains in one run (1 fC / 0.25 fC) | exactly 20 / none | 20 to 20 / 0 to 0 | | | `mitpix.toml`, extracted core, other blocks schematic | met |
-
-The test capacitance read by the charge benches is 27.0 fF at tt, 31.4 fF at ss_cold and 23.0 fF at ff_hot, and the amplifier collects 83 %, 88 % and 78 % of the charge there. The first pulse after a wake at ff_hot and 1 pA arrives while the amplifier output still sits at its reset level, where the gain is 35 dB, and misses the threshold (see `signoff/pending`). The trim bench took 33 CPU-minutes for its 200 samples (10.3 s a sample on average, 16.6 s at most).
 
 ## Ports
 
@@ -65,11 +67,20 @@ The test capacitance read by the charge benches is 27.0 fF at tt, 31.4 fF at ss_
 | RST | digital in | keeps the reset switch closed after PD falls |
 | VDD, VSS | supply | 1.7 to 1.9 V |
 
-The benches set VTHR to 0.91359 V, which gives the 0.5 fC threshold at tt, and hold it at every corner. Each charge bench reads the test capacitance of the channel itself, as the ratio at 100 kHz of the response at the comparator input to TP and to a current into IN. On the extracted core it is 7 % larger than the kit's MIM unit alone (see the design notes), and the same holds for Cf and its copies.
+The benches set VTHR to 0.91410 V, which gives the 0.5 fC threshold at tt, and hold it at every corner. Each charge bench reads the test capacitance of the channel itself, as the ratio at 100 kHz of the response at the comparator input to TP and to a current into IN. On the extracted core it is 7 % larger than the kit's MIM unit alone (see the design notes), and the same holds for Cf and its copies.
 
 ## Wake sequence
 
-Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, the input is held by the input device at the hold current (0.3 to 0.4 V above its active level), and the replica of the feedback MOSFET stays biased from the always-on reference. Drive PD low at t0 and RST low at t0 + 5 us. The bias starts within 2 us, the filtered bias lines of the amplifier settle while RST is high, a reset gate holds the first shaper stage at its baseline while PD or RST is high, and the output of the charge amplifier then walks down to its working level as the leakage charges Cf. The copy delivers 20 times the input current throughout, so the shaper baseline is settled well before t0 + 20 us. Note that at the fast hot corner and 1 pA the output stays near the input level for milliseconds, where the amplifier gain is low, so the first pulses after a wake are about half their settled height (see the open rows). After the supply first comes up with PD high, allow the power-on settling time of the table before the first wake.
+Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, the input device is cut off at its source, and a small replica of it holds IN near its active level. The cascode bias and the replica of the feedback MOSFET stay biased from the always-on reference. To wake the channel, drive PD low at t0 and RST low at t0 + 10 us (at most t0 + 15 us, since the baseline is judged at t0 + 20 us).
+
+| Time | Event |
+|---|---|
+| t0 | PD falls; the input device turns on, and the bias starts within 2 us |
+| t0 to t0 + 10 us | RST high: the load gate line returns, the filtered bias lines settle within 5 mV, a reset gate holds the first shaper stage at its baseline, and a current of about 0.1 uA into the reset resistor sets the amplifier output about 0.25 V below IN |
+| t0 + 10 us | RST falls; Cf keeps the drop, and the output walks down to its working level as the leakage charges Cf (milliseconds at 1 pA) while the amplifier keeps at least 60 dB |
+| t0 + 20 us | the shaper baseline is within 5 mV of its settled value, and every pulse reaches its awake height |
+
+HIT stays low while PD or RST is high. Note that Cf holds the reset-level drop (about 6 fC) when RST falls, which the output then works off at the leakage current; the copy delivers 20 times the input current throughout, so the shaper baseline is not moved by it. After the supply first comes up with PD high, allow the power-on settling time of the table before the first wake.
 
 ## Using the project
 
@@ -168,31 +179,31 @@ The core (`csa` and `shaper1`) is drawn by one Magic Tcl script, `layout/core.tc
 | Cell | Lower left in core (um) | Size (um) | Contents |
 |---|---|---|---|
 | `shaper1` | 0, 0 | 242.7 x 36.8 | the whole first shaper stage: OTA, Rz and Cc, Cs, and Rs as ten series res_high_po_0p35 segments along the bottom edge |
-| `input_device` | 5.1, 201.4 | 33.8 x 8.4 | input device XM1, pfet_01v8_lvt W = 150 um, L = 0.7 um, 30 interdigitated fingers, source and bulk on VDD |
-| `cf_array` | 40.4, 187.1 | 90.5 x 27.1 | Cf, the test capacitor and the 20 copies as 3.4 um cap_mim_m3_1 units |
-| `mf_array` | 134.7, 194.3 | 75.4 x 12.7 | Mf, its replica and the 20 copies as nfet_01v8 units of W = 0.42 um, L = 4 um |
-| amplifier rows | 2.0, 42.0 | 222 x 132 | every other device of `csa`, in eight rows (below) |
-| `xccf` | 14.6, 219.5 | 46.9 x 45.4 | CCF, 45 x 45 um, VCG to VDD |
-| `xclf` | 64.0, 219.5 | 71.9 x 70.4 | CLF, 70 x 70 um, VLG to VSS |
-| `xcvg`, `xcnf` | 200.1 and 214.3, 219.5 | 11.9 x 10.4 | CVG (VG) and CNF (VNC), 10 x 10 um, to VSS |
+| `input_device` | 5.1, 203.4 | 33.8 x 16.9 | input device XM1, pfet_01v8_lvt W = 150 um, L = 0.7 um, 30 interdigitated fingers with their sources on S1 and bulk on VDD, and above it the source switch XMSS, pfet_01v8 W = 200 um, L = 0.15 um, 40 fingers, in the same n-well, its S1 strap joined to the input device's by a metal3 plate |
+| `cf_array` | 40.4, 189.1 | 90.5 x 27.1 | Cf, the test capacitor and the 20 copies as 3.4 um cap_mim_m3_1 units |
+| `mf_array` | 134.7, 196.3 | 75.4 x 12.7 | Mf and the 20 copies as nfet_01v8 units of W = 0.42 um, L = 4 um |
+| amplifier rows | 2.0, 42.0 | 222 x 146 | every other device of `csa`, in eight rows (below) |
+| `xccf` | 1.6, 221.8 | 91.9 x 120.4 | CCF, 90 x 120 um, VCG to VDD |
+| `xclf` | 95.6, 221.8 | 101.9 x 130.4 | CLF, 100 x 130 um, VLG to VSS |
+| `xcvg`, `xcnf` | 200.1 and 214.3, 221.8 | 11.9 x 10.4 | CVG (VG) and CNF (VNC), 10 x 10 um, to VSS |
 
-The core is 245.0 x 289.9 um. The capacitors sit above the VDD rail, in a band that was added to the outline for them.
+The core is 245.0 x 352.2 um. The capacitors sit above the VDD rail, in a band that was added to the outline for them.
 
-Each array has two active rows of eleven units, framed by a row and a column of dummies on every side. Mf is placed in the centre column of the upper row of its array with its replica just below it, Cf and the test capacitor take the same places in theirs, and the twenty copies fill the other places, so they are point-symmetric about the array centre. Every dummy is tied to VSS: the gate, source and drain of a transistor, and both plates of a capacitor. The tracks in the channel between the two rows line up from one array to the other. IN runs between grounded tracks, and TP has a grounded track between it and SUM. The input pair and the mirror of `shaper1` are interdigitated ABBAABBA and ABBA. You set the input device's width, length and finger count at the top of the script. The picture is made with `$PYTHON_EXE tools/layout_png.py build/layout/core.gds $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout.png`.
+Each array has two active rows of eleven units, framed by a row and a column of dummies on every side. Mf is placed in the centre column of the upper row of its array, Cf and the test capacitor take the centre places of the Cf array, and the twenty copies fill the other places, so they are point-symmetric about the array centre. The replica of Mf is ten units wide (4.2 um) and is drawn in the lines row, so the place below Mf in the array is a dummy. Every dummy is tied to VSS or, for the one below Mf, to VG: the gate, source and drain of a transistor, and both plates of a capacitor. The tracks in the channel between the two rows line up from one array to the other. IN runs between grounded tracks, and TP has a grounded track between it and SUM. The input pair and the mirror of `shaper1` are interdigitated ABBAABBA and ABBA. You set the input device's width, length and finger count at the top of the script. The picture is made with `$PYTHON_EXE tools/layout_png.py build/layout/core.gds $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout.png`.
 
-The rest of the charge amplifier is placed in rows, each with its own routing channel above it. Every device keeps the finger width of the schematic and has its own guard ring, tied to VSS (nfet) or VDD (pfet). Each device terminal is brought up on metal2 to a metal3 track of its net in the channel, and a net that appears in more than one channel, or comes from the blocks above, runs on a vertical metal4 spine. The analog spines sit in a bundle at x = 216.4 to 226.4 um, and the control lines (RSTN, RSTA, PDN) at 233.4 to 235.4 um, 7 um away from them. VSS runs on a spine along the left edge and VDD on one at x = 237.6 um, joined to the rails of `shaper1` and of the core top. In each channel the control lines take the bottom tracks and VSS, VDD or both lie between them and the analog nets, OUT has VDD beside it where the channel holds VDD, and SH1 is kept far from SUM, because the switching of the control lines at RST falling reaches the amplifier through these couplings.
+The rest of the charge amplifier is placed in rows, each with its own routing channel above it. Every device has its own guard ring, tied to VSS (nfet) or VDD (pfet). Each device terminal is brought up on metal2 to a metal3 track of its net in the channel, and a net that appears in more than one channel, or comes from the blocks above, runs on a vertical metal4 spine. The analog spines sit in a bundle at x = 209.6 to 226.4 um, and the control lines (RSTN, RSTA, PD) at 233.4 to 235.4 um. PD reaches the source switch on metal4 up the left edge and on metal3 above the device. VSS runs on a spine along the left edge and VDD on one at x = 237.6 um, joined to the rails of `shaper1` and of the core top. In each channel the control lines take the bottom tracks with a VSS track beside them along their whole length, OUT has VDD beside it where the channel holds VDD, and SH1 is kept far from SUM, because the switching of the control lines at RST falling reaches the amplifier through these couplings. In the last extraction no control line couples more than 1.2 fF into IN, SWM or OUT.
 
 | Row | y (um) | Devices |
 |---|---|---|
-| logic | 42.0 to 45.5 | XMPD, XMN1 to XMN4, XMP1 to XMP4, XMNB, XMND, XMRS, XMA0, XMLB, XMKA, and at the right end XMLF, XMSH, XMSHP |
-| lines | 61.3 to 69.7 | XMLS, XMLSP, XMLR, XMCS, XMCSN, XMCR, XM5, XMLP, XMRO, XMHD, XMLM, XM4 |
-| leak | 84.7 to 106.1 | XMLRR, XMCRR, XMLRP, XMCRP, XMRP, XRCS1 and XRCS2 |
-| cascode | 113.9 to 120.4 | XRNB1 and XRNB2, XM3C |
-| reset | 125.8 to 136.6 | XRSW1 and XRSW2 |
-| load | 140.4 to 155.0 | XM3 as two parallel devices of 25 and 26 fingers, one row each |
-| input | 158.8 to 165.3 | XMSW, XMDM, XMPH, XM2 (96 fingers) |
+| logic | 42.0 to 49.4 | XMPD, XMN1 to XMN3, XMP1 to XMP3, XMNB, XMND, XMRS, XMA0, XMLB, XMKA, XMLF, XMSH, XMSHP |
+| lines | 64.4 to 75.9 | XMLS, XMLSP, XMLR, XMCS, XMCSN, XMCR, XM5, XMLP, XMRO, XMR, XMLM, XM4, XMHD, XMRD, XMDS, XCRS |
+| leak | 93.3 to 114.7 | XMLRR, XMCRR, XMLRP, XMCRP, XMRP, XRCS1 and XRCS2, XRCSB, XMCSB |
+| cascode | 124.1 to 135.5 | XRNB1 and XRNB2, XM3C (24 fingers of 10 um) |
+| reset | 140.9 to 151.7 | XRSW1 and XRSW2 |
+| load | 155.5 to 170.2 | XM3 as two parallel devices of 25 and 26 fingers, one row each |
+| input | 174.0 to 180.4 | XMSW, XMDM, XMH, XM2 (96 fingers) |
 
-Each pair of series resistors is one serpentine of res_high_po_0p35 strips of the same total length: XRSW1 and XRSW2 are 12 strips of 200 um (2 x 1200 um), XRCS1 and XRCS2 are 4 of 80 um (2 x 160 um), and XRNB1 and XRNB2 are 4 of 150 um (2 x 300 um). The middle nodes (SWR, VCS1, NB1) have no other connection, so LVS merges each pair.
+Each pair of series resistors is one serpentine of res_high_po_0p35 strips of the same total length: XRSW1 and XRSW2 are 12 strips of 200 um (2 x 1200 um), XRCS1 and XRCS2 are 4 of 28 um (2 x 56 um), and XRNB1 and XRNB2 are 8 of 75 um (2 x 300 um). XRCSB is 20 strips of 75 um. The middle nodes (SWR, VCS1, NB1) have no other connection, so LVS merges each pair. LVS compares the total width of a transistor, so XM3C may use fewer, wider fingers than the schematic.
 
 | Port | Place | Layer |
 |---|---|---|
@@ -202,9 +213,9 @@ Each pair of series resistors is one serpentine of res_high_po_0p35 strips of th
 | PD, RST, ICSA, ICAS, IAON | left, on the tracks of the logic row | met3 |
 | SH1, VBL, ISH1 | right, beside `shaper1` | met3, met2, met2 |
 | CSAOUT, SUM | right | met2 |
-| VG, VLG, VCG, VNC | on their spines at y = 188 um | met4 |
+| VG, VLG, VCG, VNC | on their spines | met4 |
 
-The netlist for LVS and extraction is `build/netlist/core.spice`, which `make netlist` writes from `design/core.spice` and the netlists of `csa` and `shaper1` without their estimated wire loads (every `Cw_` instance). The last `signoff run signoff/core.toml` gave no DRC error in Magic's full rules and in the KLayout deck, a unique LVS match, and an ENC of 70.4 e- at tt, 56.9 e- at ss_cold and 83.5 e- at ff_hot on the extracted core (limit 150 e-), with the test charge read from the extracted test capacitor. The planted fault `tests/faults/reset_dummy_on_swm.patch` moves the second contact of the reset switch dummy from IN to SWM, and LVS catches it.
+The netlist for LVS and extraction is `build/netlist/core.spice`, which `make netlist` writes from `design/core.spice` and the netlists of `csa` and `shaper1` without their estimated wire loads (every `Cw_` instance). The last `signoff run signoff/core.toml` gave no DRC error in Magic's full rules and in the KLayout deck, a unique LVS match, and an ENC of 65.8 e- at tt, 52.4 e- at ss_cold and 78.4 e- at ff_hot on the extracted core (limit 150 e-), with the test charge read from the extracted test capacitor. The planted fault `tests/faults/reset_dummy_on_swm.patch` moves the second contact of the reset switch dummy from IN to SWM, and LVS catches it.
 
 In `signoff/mitpix.toml` the core is listed with its layout in place of `csa` and `shaper1`, so every bench there simulates the extracted core. Note that Magic extracts a capacitance between the two plates of a MIM capacitor beside the device itself (9.85 fF for a lone 10.2 um cap_mim_m3_1). In `shaper1` this puts 12.7 fF between SH1 and SUM, most of it across Cs, which slows the first shaper stage, and the twenty copy capacitors give 43 fF between CSAOUT and SUM. The shaper was retuned on the extracted core (see the design notes), and the figures of the results table are from it. Per-device noise shares, which group devices by their schematic names, need a `--schematic` run (`make noise-breakdown`).
 

@@ -15,47 +15,30 @@ The corners of the specification pair the slow process with low supply and cold,
 | bias | `startup` |
 | csa and shaper1 at DC | `baseline` |
 | comparator and trim DAC | `threshold` (codes 32, 0 and 63) |
+| whole channel | `wake_single` (single 1 fC pulses after a wake, 1 pA) |
 
 ## Results
 
-The run used commit c5814aa, with the redesigned charge amplifier netlist in `build/netlist/csa.spice` in place of the one netlisted from `design/csa.sch`:
+The run used the circuit of the commit that added the single-pulse wake bench, before its cascode bias current was doubled (which moves no figure below by more than its last digit), and took 2 minutes 43 s with two simulations in parallel:
 
 ```
-make netlist
-cp <redesigned csa netlist> build/netlist/csa.spice
 make -o netlist crossings
 ```
 
-It took 2 minutes 40 s with two simulations in parallel. For comparison the same benches ran at the corners of the specification with `signoff sim -j 2 signoff/mitpix.toml noise stability startup baseline threshold --corner tt,ss_cold,ff_hot` on the same netlists. Every figure is from the schematic netlists. No run fell back to a transient operating point, every threshold search ended inside its range, and every charge bench measured the test capacitance of its own corner.
+Every figure is from the schematic netlists. No run fell back to a transient operating point. The threshold bench ran too, and its figures are printed only, since the threshold is held at tt alone.
 
-| Figure | Limit | ff, 1.7 V, 70 C, RC low | ff, 1.7 V, 70 C, RC high | ss, 1.7 V, -40 C, RC low | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| test capacitance (fF) |  | 21.2 | 29.6 | 21.2 | 25.2 | 29.6 | 21.2 |
-| ENC (e-) | at most 150 | 89.6 | 82.1 | 56.5 | 65.3 | 53 | 77.4 |
-| gain for 1 fC (mV) |  | 25.5 | 21.5 | 27 | 24.2 | 22.1 | 26.3 |
-| peaking time (us) | 0.9 to 1.1 at tt | 0.899 | 1.47 | 0.775 | 1.07 | 1.26 | 0.886 |
-| charge collected on Cf (%) |  | 85.6 | 89.9 | 94.8 | 93 | 96.5 | 89.4 |
-| baseline shift, 1 to 60 pA (mV) | at most 5 | 2.31 | 3.07 | 2.21 | 2.56 | 2.93 | 2.23 |
-| IN minus csa output at 1 pA (mV) | at least 150 | 515 | 509 | 240 | 516 | 258 | 708 |
-| VBL minus csa output at 1 pA (mV) | at least 100 | 170 | 135 | 251 | 216 | 247 | 165 |
-| csa gain at 1 pA (dB) |  | 55.9 | 58 | 60.5 | 60 | 61.9 | 58.2 |
-| csa gain at 160 pA (dB) |  | 52.4 | 55.5 | 58.5 | 56.8 | 60.2 | 52.8 |
-| csa gain at the reset level (dB) |  | 36 | 34.1 | 64.9 | 56.1 | 65.8 | 35.3 |
-| csa gain, worst of the three (dB) | at least 60 | 36 | 34.1 | 58.5 | 56.1 | 60.2 | 35.3 |
-| csa phase margin (deg) | at least 60 | 82 | 89.4 | 62.8 | 66.5 | 83.4 | 83.7 |
-| shaper1 phase margin (deg) | at least 60 | 64.6 | 76.1 | 67 | 70.8 | 79.3 | 63.9 |
-| shaper2 phase margin (deg) | at least 60 | 62.2 | 81.8 | 85.2 | 81.8 | 110 | 63.7 |
-| bias start-up (us) | at most 5 | 0.89 | 1.71 | 0.942 | 1.25 | 1.82 | 0.865 |
-| threshold, code 32 (fC) | 0.48 to 0.52 at tt | 0.498 | 0.532 | 0.486 | 0.513 | 0.552 | 0.49 |
-| threshold, code 0 (fC) |  | 0.0877 | 0.0683 | 0.285 | 0.177 | 0.312 | 0.0606 |
-| threshold, code 63 (fC) |  | 0.9 | 0.981 | 0.683 | 0.834 | 0.784 | 0.908 |
+| Figure | Limit | ff, 1.7 V, 70 C, RC low | ff, 1.7 V, 70 C, RC high | ss, 1.7 V, -40 C, RC low |
+|---|---|---|---|---|
+| ENC (e-) | at most 150 | 75.8 | 69.1 | 52.9 |
+| baseline shift, 1 to 60 pA (mV) | at most 5 | 2.31 | 3.06 | 2.21 |
+| IN minus csa output at 1 pA (mV) | at least 150 | 461 | 478 | 180 |
+| VBL minus csa output at 1 pA (mV) | at least 100 | 116 | 104 | 193 |
+| csa gain, worst of 1 pA, 160 pA and the reset level (dB) | at least 60 | 60.2 | 61.0 | 64.3 |
+| csa phase margin (deg) | at least 60 | 81.9 | 90.6 | 87.6 |
+| shaper1 phase margin (deg) | at least 60 | 63.0 | 74.7 | 65.5 |
+| shaper2 phase margin (deg) | at least 60 | 62.5 | 81.8 | 85.2 |
+| bias start-up (us) | at most 5 | 0.89 | 1.73 | 0.95 |
+| lowest single pulse after a wake, 1 pA (%) | at least 90 | 99.1 | 99.4 | 100.1 |
+| hits from the four single pulses | exactly 4 | 4 | 4 | 4 |
 
-## Rows missed
-
-| Row | Limit | Crossings missed | Figure |
-|---|---|---|---|
-| `csa_open_loop_gain` | at least 60 dB | all three | 36.0 dB and 34.1 dB at the reset level at ff, 1.7 V, 70 C (passives low and high), 58.5 dB at 160 pA at ss, 1.7 V, -40 C |
-
-Every other row is met at every crossing: ENC, baseline shift, the three phase margins, bias start-up and the two headroom rows. The csa gain row is missed at tt (56.1 dB) and ff_hot (35.3 dB) as well, so the crossings add no new failing block. At the fast crossings the gain at the reset level is as low as at ff_hot (34 to 36 dB against 35.3 dB), and at 1 pA and 160 pA it is 2 to 3 dB lower than at ff_hot with the passives low. The charge amplifier has not been changed for it, and the case is listed under `crossings` in `signoff/pending`.
-
-Some figures move at the crossings without a row to hold them. With the passives high at the fast corner the peaking time is 1.47 us and the gain 21.5 mV/fC, against 0.78 us and 27 mV/fC at the slow cold corner with the passives low. The threshold at mid-code stays within 0.486 to 0.532 fC. At ss, 1.7 V, -40 C with the passives low, the trim codes 0 to 63 span 0.285 to 0.683 fC (0.177 to 0.834 fC at tt). The shaper2 phase margin is 62.2 degrees at ff, 1.7 V, 70 C with the passives low, close to its limit. The count and wake benches of the whole channel were not run at the crossings.
+Every row is met at the three crossings. The margins are smallest for the csa gain at ff, 1.7 V, 70 C with the passives low (0.2 dB) and for the copy headroom with the passives high (4 mV). The first run of this circuit, with the level-shift diode MLM at 16 um, missed the copy headroom there by 0.2 mV (99.8 mV), which set MLM at 18 um (see the design notes).

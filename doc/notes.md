@@ -51,13 +51,15 @@ The wake rows pass at tt and miss at both extremes (`signoff run`, schematic). T
 
 Attempt 1 (recorded here, not kept): the cascode bias diode was given the current density of the cascode and its source was lowered by a 115 kohm resistor carrying 2.2 uA, to hold the input device at 0.25 V at every corner. The reset-state gain rose to 55 dB at ss_cold but stayed at 29 dB at ff_hot (the cascode saturation voltage of 0.32 V is the limit), and the normal gain at tt fell to 57.8 dB against the 60 dB row. The change was reverted. The telescopic cascode cannot hold both devices in saturation with the output at the input level at ff_hot, so the next attempt has to change the reset level of the output or the amplifier topology.
 
-Attempt 2 (kept): a wide-swing telescopic cascode. The cascode is 480/1.5 um (W/L 320, saturation voltage about 0.13 V at tt), and its gate comes from a replica of the cascode at 1/117 of the current whose source sits 0.35 V below VDD on 2 x 160 um of `res_high_po`. The input device then has 0.33 V at every corner. The wake rows now pass at every corner (false_hits 0, wake_hits 20 at 1 and 60 pA), but the gain at the reset level stays at 56 dB at tt and 35 dB at ff_hot, because at ff_hot the input device and the cascode share only VDD minus IN (0.46 V) with saturation voltages of 0.20 V and 0.16 V.
+Attempt 2 (kept): a wide-swing telescopic cascode. The cascode is 480/1.5 um (W/L 320, saturation voltage about 0.13 V at tt), and its gate comes from a replica of the cascode at 1/117 of the current whose source sits 0.35 V below VDD on 2 x 160 um of `res_high_po`. The input device then has 0.33 V at every corner. The wake bench of that time then passed at every corner (false_hits 0, wake_hits 20 at 1 and 60 pA), but its train of twenty pulses drags the output down from the reset level, and single pulses after a wake later showed that the channel stays blind for milliseconds at ff_hot (design review, case 33). The gain at the reset level stays at 56 dB at tt and 35 dB at ff_hot, because at ff_hot the input device and the cascode share only VDD minus IN (0.46 V) with saturation voltages of 0.20 V and 0.16 V.
 
 Attempt 3 (not kept): a wider input device (300/1.0 um) to bring it into weak inversion, and separately the input current cut to 112 uA. The reset-level gain at ff_hot rose only to 36 dB and 40 dB, because the lower saturation voltage of the input device comes with a lower VSG, so the room left for the cascode does not grow. The wider device also raised the ENC at tt from 62 e- to 74 e- through its gate capacitance. The reset-level gain at ff_hot is therefore left open in `signoff/pending` with its best figure.
 
 Attempt 4 (not kept): the input device as a standard-VT `pfet_01v8` of the same size (the device that case 1 of the design review had ruled out), to give the stack more room at the reset level (stability bench on the schematics, commit e90bcf6, outside CI). The reset-level gain rose to 73.6 dB at tt and 73.5 dB at ff_hot, but the input level fell with the larger VSG to 0.67 V at tt and 0.46 V at ss_cold. The output of the amplifier works at 0.65 to 0.74 V over the corners, so it then sat at the input level even at 1 pA (csa_headroom 9 mV at tt against 150 mV), the gain at 160 pA fell to 56.7 dB at ss_cold and the phase margin at ff_hot to 58 degrees.
 
 The four attempts bound the problem. With the output at its working level and 150 mV across Mf, IN must stay above about 0.9 V, so the VSG of the input device must stay below about 0.8 V at ss_cold (1.7 V). At the reset level the input device and the cascode share exactly that VSG, and they need about 0.5 V at ff_hot. A `.dc` run of single devices at 170 uA gave a VSG of 0.78 V at ss_cold and 0.43 V at ff_hot for the lvt input device (150/0.7 um), 1.25 and 1.06 V for a standard device of the same size and 1.17 and 0.95 V for one four times wider. The lvt device moves by 0.35 V between the corners, more than the 0.3 V window, and the standard device sits above it. With a PMOS input whose output resets to the input level, the reset-level gain at ff_hot is out of reach.
+
+Attempt 5 (kept): the output no longer resets to the input level. A current of about 0.1 uA (MRD, a mirror of the always-on reference line VRP, switched off in power-down by MDS) flows into the node SWM between the reset switch and the 2.6 Mohm reset resistor, so that with RST high the output sits I times R below IN: 0.24 V at tt, 0.14 V at ss_cold and 0.34 V at ff_hot (schematic). The drop follows VDD minus the VSG of the reference diode, so it grows where IN is high. Cf holds the drop when RST falls, and the output then walks down to its working level at the leakage current. The current is never switched at release: while the channel is awake it keeps flowing through the resistor into the output, where it shifts IN by about 60 uV. With the reset level below IN the cascode keeps 0.41 V at ff_hot and the reset-level gain is 62 dB there (schematic). The choice was reviewed before it was built (design review, cases 45 to 50).
 
 ## Filtered bias lines that load the output
 
@@ -88,7 +90,7 @@ In power-down the cascode bias diode runs at the 100 nA always-on current, so it
 - A 0.28 V source drop (2 x 140 um) in place of 0.35 V, to give the cascode more room at the reset level: the reset-level gain at ff_hot rose from 35 to 38 dB, the first wake pulse at ff_hot fell from 13.2 to 12.7 mV, and the gain at 1 pA fell 3 dB at tt.
 - A diode-connected pfet_01v8_lvt in place of the source resistor, whose drop changes only logarithmically with the current: its drop follows the threshold of the lvt device, which is the wrong shape over the corners. At 32 um it left 0.67 V across the input device at ss_cold and too little at ff_hot, where the gain at 1 pA fell to 52 dB.
 
-The open case is listed as `wake_margin` in `signoff/pending`.
+Fix (kept): the cascode bias now runs at 6.3 uA while the channel is awake (twelve 0.5 uA units from the bias and 0.3 uA from the always-on reference) through 2 x 28 um of source resistor, and in power-down at the always-on 0.3 uA through 1500 um more, which MCSB shorts while PD is low. The line then sits within 30 to 120 mV of its level in power-down, and after PD falls it settles with a time constant of about 1.5 us instead of milliseconds. At 3.3 uA through 2 x 56 um the extracted line, with the 22 pF filter capacitor, settled with 3.2 us and was still 8.8 mV off at ff_hot when RST fell, so the current was doubled. The source drop is 0.37 V at every corner, since the bias current follows its own res_high_po resistor.
 
 ## DC sweeps of the channel lose the comparator state
 
@@ -96,7 +98,11 @@ A `.dc` sweep of VTHR on the whole channel at 1 pA needs ngspice's gmin stepping
 
 ## Control lines coupling into the drawn core
 
-The first wiring of the drawn core ran the RSTN spine beside the SWM spine and put the RSTA and PDN tracks next to ICSA, NBS and the amplifier output. The extraction gave 23 fF from RSTN to SWM, 21 fF from RSTA to ICSA, 22 fF from PDN to NBS and 19 fF from PDN to CSAOUT. As RST fell, the amplifier output then stepped down by 25 mV at tt where the schematic steps up by 5 mV, and the twenty copy capacitors turned the step into a HIT (false_hits 1 at tt, at 1 and 60 pA). The control lines now take the bottom tracks of every channel, with a supply track between them and the analog nets, OUT has VDD beside it, and their spines lie 7 um from the analog ones. RSTN to SWM is now below 0.8 fF, the largest coupling of a control line into an analog net is 3.3 fF (RSTN to ICSA, a diode-held bias line), and the wake bench gives no false HIT at any corner.
+The first wiring of the drawn core ran the RSTN spine beside the SWM spine and put the RSTA and PDN tracks next to ICSA, NBS and the amplifier output. The extraction gave 23 fF from RSTN to SWM, 21 fF from RSTA to ICSA, 22 fF from PDN to NBS and 19 fF from PDN to CSAOUT. As RST fell, the amplifier output then stepped down by 25 mV at tt where the schematic steps up by 5 mV, and the twenty copy capacitors turned the step into a HIT (false_hits 1 at tt, at 1 and 60 pA). The control lines now take the bottom tracks of every channel, with a supply track between them and the analog nets, OUT has VDD beside it, and their spines lie 7 um from the analog ones. RSTN to SWM is now below 0.8 fF, the largest coupling of a control line into an analog net is 3.3 fF (RSTN to ICSA, a diode-held bias line), and the wake bench gives no false HIT at any corner. When the core was redrawn for the wake (source switch, hold replica, reset-level current), PD replaced PDN among the control lines and a VSS track was run along the whole length of the control tracks in every channel, because PD coupled about 3 fF into the pseudo-resistor gate line LRG and the load diode line ICSA before. In that extraction no control line couples more than 1.2 fF into IN, SWM or OUT (RSTA to SWM), and PD at most 0.5 fF into an analog net.
+
+## Replica of Mf outside the Mf array
+
+The replica of Mf grew to ten units (4.2 um) so that its gate line settles within microseconds after a wake, and it no longer fits the place below Mf in the common-centroid array. It is drawn in the lines row, and that place holds a dummy on VG. The replica now matches Mf only as two devices of the same type and length some 100 um apart, which moves the output's working level by a few millivolts at most and leaves the copies, which set the gain, in the array.
 
 ## MIM capacitors in the extraction
 
@@ -132,6 +138,22 @@ The transistor threshold at mid-code came out 19 to 42 e- (0.2 to 0.6 LSB) above
 ## Code-limit case of the logic testbench
 
 With the channels of the trim bench the case "below the range" of the logic testbench failed 193 of its checks: the transfer was shifted until code 63 lay five noise sigmas below the test pulse, and since the trim range of a channel (19 mV in mismatch sample 1) exceeds the test pulse (11 mV), codes near mid-scale then sat within the hysteresis of the baseline, where the model can never release HIT. The case now also compresses the transfer toward code 63 until code 0 clears the hysteresis by five noise sigmas, so it still ends at code 63 and every HIT pulse releases. Note that the same range means a channel trimmed near code 0 can sit close to its own baseline (see `trim_range_ff_hot` in `signoff/pending`).
+
+## Wake with the input device cut in power-down
+
+The specification holds IN at its DC level in power-down, so the input device is now cut at its source by MSS (pfet_01v8, 200/0.15 um, 3 mV drop at 157 uA), and IN is held by a replica of the input device (MH, 1.5/2.1 um) whose drain shares the cascode and whose current the always-on sink MHD sets. The first run with this change missed the bias-line row at every corner. When PD falls, MSS turns the input device on at once, while the load gate line is still coming back from ground with the bias (3 to 4 us). The output rose to VDD, then fell to 0.2 V when the load returned, and the swing kicked the cascode gate line by 140 mV through the gate of the cascode in triode and the Mf gate line by up to 144 mV. Behind the 1.2 Mohm source resistor of its power-down bias the cascode line then needed about 16 us to settle, and the Mf replica at 1 nA about 12 us. A current mismatch of a few percent between the input device and the load rails the output as long as the reset loop runs through 2.6 Mohm, so no ordering of the two turn-ons removes the swing. The fix (kept) makes the lines settle fast instead: the cascode bias runs at 6.3 uA while awake (previous section), the Mf replica and its feed are ten units at 1 nA each instead of one, and RST falls 10 us after PD instead of 5 us. The worst line error at RST falling is then 2.5 mV (extracted core, ss_cold), and the baseline 20 us after PD falls is within 0.25 mV.
+
+## Hold of IN in power-down
+
+A replica 0.5/0.7 um at 0.6 uA held IN 47, 41 and 62 mV above its active level at tt, ss_cold and ff_hot, mostly from its narrow width. At 1.5/2.1 um (same W/L as a 0.5/0.7 device, three times the width) and 0.6 uA it holds IN 27 mV below, 0.2 mV above and 37 mV below its active level (schematic). The power-down current at tt is 1.37 uA. On the extracted core IN is held 26 mV below, 0.6 mV above and 37 mV below its active level.
+
+## Open-loop gain at 1 kHz with the filtered lines
+
+With the reset level below IN the gain at the working points became the limit: 61.8, 58.0 and 65.8 dB at tt for 1 pA, 160 pA and the reset level, and 54.6 dB at ff_hot and 160 pA. The gain at 1 Hz was 66 dB, and it fell between 10 and 100 Hz where the filtered load and cascode gate lines stop following their diodes. Holding either line with an ideal 1 F capacitor gave back about 2 dB at 1 kHz. Four changes bring every point to at least 60.5 dB on the extracted core: the load line capacitor grew from 10 to 26 pF (100 x 130 um) and the cascode line capacitor from 4 to 22 pF (90 x 120 um), the load cascode from 120/2 to 240/3 um, and the output's working level rose by about 40 mV (level-shift diode MLM from 56 to 18 um), which leaves 113 mV of copy headroom at ff_hot and 104 mV at the crossing ff, 1.7 V, 70 C with the passives high. With MLM at 16 um that crossing missed the copy headroom row by 0.2 mV. Lowering the load cascode gate instead (a wider diode) cost 4.5 dB at 1 pA, because the load then leaves saturation.
+
+## Reset-loop phase margin at full gain
+
+Once the amplifier kept its gain at the reset level, the phase margin of the reset loop fell from 84 to 56 degrees at ff_hot. Between the pole of the reset resistor with the input capacitance and the zero of the resistor with Cf, the loop gain falls as an integrator with an extra pole, and the crossover moved up with the gain. One MIM unit (CRS, 25 fF) across the reset resistor lowers the zero, and the reset-loop margin is now 81 to 105 degrees.
 
 ## First wake pulse at ff_hot after the test charge was corrected
 
