@@ -31,7 +31,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -400 330 0 0 {name=MDIV
 L=4
-W=1
+W=1.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -562,7 +562,7 @@ N -500 280 -500 330 {lab=IDAC}
 N -620 280 -860 280 {lab=IDAC}
 T {1 uA diode, 11x the divider
 sets 0.25 mV LSB} -800 400 0 0 0.2 0.2 {}
-T {1/11 of diode, 91 nA for eight units} -370 400 0 0 0.2 0.2 {}
+T {1/8.8 of diode, 114 nA for eight units} -370 400 0 0 0.2 0.2 {}
 N -380 -200 -380 -230 {lab=VDD}
 N -380 -230 -380 -250 {lab=VDD}
 C {devices/vdd.sym} -380 -250 0 0 {name=l3 sig_type=std_logic lab=VDD global=false}
@@ -585,7 +585,7 @@ N -100 280 -100 330 {lab=UNITS}
 N -140 330 -100 330 {lab=UNITS}
 N -100 330 -100 440 {lab=UNITS}
 C {devices/lab_wire.sym} -180 100 1 0 {name=l7 sig_type=std_logic lab=UNITS}
-T {diode units, eight give 11 nA LSB} -330 480 0 0 0.2 0.2 {}
+T {diode units, eight give 14 nA LSB} -330 480 0 0 0.2 0.2 {}
 N 0 330 0 360 {lab=VSS}
 N 0 360 0 380 {lab=VSS}
 C {devices/gnd.sym} 0 380 0 0 {name=l8 sig_type=std_logic lab=VSS global=false}

@@ -17,7 +17,7 @@ Mitpix is one photon-counting channel of a hybrid X-ray imager with 1 mm pixels,
 
 ## Results
 
-The figures below come from `make signoff` on this machine with the circuit of this commit, except the rows marked (a), which come from `signoff sim` runs of `signoff/mitpix.toml` (extracted core) after the last two changes of the circuit (the cascode bias current and the order of the count bench's noise run). `.ci/run` repeats every run in a clean clone. In every run the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. Every charge bench reads the test capacitance of the channel itself, so a 1 fC pulse is 1 fC into IN. `doc/results.md` and the datasheet (`doc/datasheet.md`) are from the earlier run at commit 5937a54 and are not regenerated yet. Rows that the specification gives at tt alone say so and why. A row marked open is listed, with its reason, in `signoff/pending`.
+The figures below come from `make signoff` on this machine with the circuit of this commit, except the rows marked (a), which come from `signoff sim` runs of `signoff/mitpix.toml` (extracted core) after the last changes of the circuit (the cascode bias current, the order of the count bench's noise run and the trim DAC's unit current). `.ci/run` repeats every run in a clean clone. In every run the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. Every charge bench reads the test capacitance of the channel itself, so a 1 fC pulse is 1 fC into IN. `doc/results.md` and the datasheet (`doc/datasheet.md`) are from the earlier run at commit 5937a54 and are not regenerated yet. Rows that the specification gives at tt alone say so and why. A row marked open is listed, with its reason, in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run and netlist | Status |
 |---|---|---|---|---|---|---|
@@ -35,10 +35,10 @@ The figures below come from `make signoff` on this machine with the circuit of t
 | Second shaper stage phase margin | at least 60 deg | 81.9 | 109.5 | 64.0 | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Bias start-up | at most 5 us | 1.26 us | 1.82 us | 0.87 us | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Model peak for 1 fC against the transistors (the specification's row at tt, a project row at every corner) | at most 5 % | 0.73 % | 0.60 % | 0.27 % | `mitpix.toml`, model from block runs against the extracted core | met |
-| Threshold dispersion after trim, 200 mismatch samples (tt only, mismatch is drawn where the threshold is set) | at most 100 e- | 27.2 e- |  |  | `mitpix.toml`, model search on the transfer from the extracted channel and the comparator block | met (stretch row of 60 e- met too) |
-| Trim searches ending at code 0 or 63 | none | 0 of 200 |  |  | `mitpix.toml`, as above | met |
-| Smallest trim step, single bits and major carries, no mismatch | at least 0.5 LSB | 0.95 LSB |  |  | `mitpix.toml`, comparator block run (schematic) | met |
-| Model threshold against the transistor pulse search, three mismatch samples | at most 0.5 LSB | 0.08 to 0.40 LSB |  |  | `mitpix.toml`, model and extracted core | met |
+| Threshold dispersion after trim, 200 mismatch samples (tt only, mismatch is drawn where the threshold is set) (a) | at most 100 e- | 31.8 e- |  |  | `mitpix.toml`, model search on the transfer from the extracted channel and the comparator block | met (stretch row of 60 e- met too) |
+| Trim searches ending at code 0 or 63 (a) | none | 0 of 200 |  |  | `mitpix.toml`, as above | met (final codes 18 to 57) |
+| Smallest trim step, single bits and major carries, no mismatch (a) | at least 0.5 LSB | 0.96 LSB |  |  | `mitpix.toml`, comparator block run (schematic) | met |
+| Model threshold against the transistor pulse search, three mismatch samples (a) | at most 0.5 LSB | 0.03 to 0.26 LSB |  |  | `mitpix.toml`, model and extracted core | met |
 | Trim logic bench and reset test (Icarus, no corner) | no failure, no X or Z | 0 and 0 |  |  | `mitpix.toml`, RTL against the model | met |
 | Trim logic routed, slow and fast corners, 5 % derate | no violation, slack at least 0 | 0 violations, setup 36.7 ns, hold 0.105 ns |  |  | `mitpix.toml`, ORFS on sky130hd | met |
 | Input minus amplifier output at 1 pA | at least 150 mV | 454 mV | 197 mV | 658 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
@@ -162,7 +162,7 @@ The trim search logic (`rtl/trim_search.sv`) runs the six-bit binary search of t
 | busy | out | 1 | high while a search runs |
 | done | out | 1 | high from the end of a search until the next start |
 
-Run the search at the temperature and supply where the channel will count. The step of the trim DAC grows with temperature (0.0112 fC per LSB at tt, about 30 % less at ss_cold and more at ff_hot), so a code found at one corner does not hold at another (see the design notes).
+Run the search at the temperature and supply where the channel will count. The step of the trim DAC grows with temperature (0.325 mV or 0.0140 fC per LSB at tt, less at ss_cold and more at ff_hot), so a code found at one corner does not hold at another (see the design notes).
 
 The logic is placed and routed on sky130hd by the stock OpenROAD flow scripts with `make flow`, which prints the detailed-route violations and the worst setup and hold slack over the slow and fast corners with a 5 % derate. The flow bench in `signoff/mitpix.toml` runs the same script, and `doc/flow.md` gives the configuration, corners and figures.
 

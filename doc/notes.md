@@ -155,6 +155,10 @@ With the reset level below IN the gain at the working points became the limit: 6
 
 Once the amplifier kept its gain at the reset level, the phase margin of the reset loop fell from 84 to 56 degrees at ff_hot. Between the pole of the reset resistor with the input capacitance and the zero of the resistor with Cf, the loop gain falls as an integrator with an extra pole, and the crossover moved up with the gain. One MIM unit (CRS, 25 fF) across the reset resistor lowers the zero, and the reset-loop margin is now 81 to 105 degrees.
 
+## Trim range after the cascode bias grew
+
+The first CI run after the cascode bias grew to twelve units failed `trim_code_limit`: sample 93 ended at code 63 with its threshold still 175 e- short of the test pulse. The six new bias units come first in the channel, so every later device drew a different mismatch value, and sample 93 became a channel with 8.7 mV of shaper offset (4 sigma of the 1.5 mV spread) and 3 mV of comparator offset, 8.6 mV at the comparator input in all, beyond the reach of 31 steps of 0.248 mV. The divider of the trim DAC (MDIV) went from 1 to 1.25 um, which raises the step to 0.325 mV at tt (range 10 mV). All 200 searches then end inside the range (codes 18 to 57, sample 93 at 57), and the dispersion after trim is 31.8 e- (was 27.2 e- with the smaller step).
+
 ## First wake pulse at ff_hot after the test charge was corrected
 
 Once every charge bench read the channel's own test capacitance, the wake bench at ff_hot and 1 pA counted 19 of its 20 pulses: the first one, 40 us after PD falls, is lost. The amplifier output then still sits at its reset level, where the open-loop gain is 35 dB, so that pulse reaches about half of its settled height (the case of `wake_margin`). Before the correction the pulses carried 1.07 fC, which was just enough. The gain at the reset level is the open row `csa_open_loop_gain`, and its three attempts are recorded above, so `wake_hits` at ff_hot is listed in `signoff/pending` with it.
