@@ -34,7 +34,11 @@ set cinj_value = "$&cinj_value"
 
 * Output noise of the channel at the comparator input. The noise analysis
 * gets an operating point of its own first: without it, the noise run at tt
-* fell back to a transient operating point and gave half the noise.
+* fell back to a transient operating point and gave half the noise. Where the
+* noise run still falls back (one mismatch sample of twelve), the transient
+* operating point runs 20 ms instead of ngspice's 10 us, long against the
+* millisecond filters of the bias lines, so that it lands on the settled point.
+optran 1 1 1 10u 20m 0
 op
 noise v(xdut.sh2) VTP dec 20 1k 100meg
 let output_rms = onoise_total

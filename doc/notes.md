@@ -191,6 +191,10 @@ On five runs at tt (without mismatch and seeds 1 to 4, at commit d81b42a), the b
 
 Moving the spare test unit of the bench environment from before the channel to after it, so that it would take none of the channel's draws, made the operating point of the count bench's `.noise` run fall back to a transient one at tt without mismatch and in mismatch sample 8, while the two AC runs before it converged by dynamic gmin stepping. The noise run then read 115 uV instead of 270 uV at the comparator input, and the seeded input noise was half its size. The noise run failed the same way when it ran first. With the unit back in its place and the channel body reordered, every count run converges (tt and eight mismatch samples). The count decks also set the test capacitance and the noise current together and reset the channel once, after all of their small-signal runs.
 
+## Noise run of the count bench after the wake change
+
+After the wake change the `.noise` run of the count bench fell back to ngspice's transient operating point at tt, and in mismatch sample 12 of `count_pair` even after an `op` of its own had converged. That transient operating point runs for 10 us by default, far shorter than the millisecond filters of the bias lines, and the noise it gave was 0.115 mV rms against 0.266 mV for every converged run, so the count noise was sized at half its value. The deck now runs an `op` before `.noise` (enough at tt) and sets the transient operating point to 20 ms in 10 us steps (`optran`), which gives 0.2669 mV in sample 12 against 0.263 to 0.270 mV in the other eleven. More gmin or source steps and a higher iteration limit did not help. Sign-off still notes the fallback in that sample.
+
 ## Hold time of the count bench noise
 
 The seeded input noise of the count bench was held for 10 ns, which made the transient take a step of about 2 ns on average (93,000 points for 205 us, 4.5 CPU-minutes a run). A 50 ns hold with the 20 ns largest step of the transient gave SH2 a noise of 2.3 mV rms instead of 0.26 mV: each breakpoint of the test pulse staircase took a random kick of a few millivolts, and the noise between them was missing. With the largest step equal to the hold, holds of 10, 20 and 50 ns gave 0.253, 0.256 and 0.254 mV rms over 90 us at SH2 (0.271 mV from `.noise`), and a 100 ns hold gave 0.216 mV. The count decks hold the noise for 50 ns with a largest step of 50 ns, and one count run takes about 1.5 CPU-minutes.
