@@ -18,29 +18,9 @@ VTP tp_src 0 pwl(0 0.1 {asleep*55u+5u} 0.1 {asleep*55u+5u+tedge} {0.1+qstep}
 + 520u {0.1+2*qstep} {520u+tedge} {0.1+3*qstep}
 + 1020u {0.1+3*qstep} {1020u+tedge} {0.1+4*qstep})
 
+.include $ROOT/benches/wake_cinj.inc
+
 .control
-set num_threads=1
-
-* channel awake
-alterparam asleep = 0
-reset
-
-* Test capacitance of the channel at this corner, as in the wake bench
-alter @VTP[acmag] = 1
-alter @Icharge[acmag] = 0
-ac lin 1 100k 100k
-let from_tp = mag(v(xdut.sh2))
-set from_tp = "$&from_tp"
-alter @VTP[acmag] = 0
-alter @Icharge[acmag] = 1
-ac lin 1 100k 100k
-let cinj_value = $from_tp/mag(v(xdut.sh2))/(2*pi*100k)
-let cinj_ff = cinj_value*1e15
-print cinj_ff
-set cinj_value = "$&cinj_value"
-alterparam cinj = $cinj_value
-reset
-
 * height of one pulse with the channel awake
 save v(xdut.sh2)
 tran 10n 12u 0 50n

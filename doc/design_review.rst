@@ -234,17 +234,17 @@ The channel as landed with its drawn core, model, trim and logic was reviewed by
      - Wake at ff_hot, 1 pA. Single 1 fC pulses 0.04 to 4 ms after PD falls reach a third to a half of their awake height at the comparator input and none counts, because the output resets to the input level, where the gain is 35 dB, and the cascode gate line drifts for milliseconds. The wake bench hid it, since its train of twenty pulses drags the output down.
      - high
      - A reset level below IN: about 0.1 uA into the node between the reset switch and the 2.6 Mohm reset resistor puts the output 0.14 to 0.34 V below IN while RST is high, and Cf keeps the drop when RST falls (attempt 5 of the design notes). Project rows ``wake_pulse_height`` (at least 90 %) and ``wake_single_hits`` (exactly 4) on a new bench of single pulses at 0.04, 0.25, 0.5 and 1 ms after PD falls, 1 pA. ``csa_gain_db`` is the worst of 1 pA, 160 pA and the reset level that Cf keeps as RST falls.
-     - ``wake_single`` on the landed design (``signoff sim``, extracted core): lowest pulse 91.7 % at tt and 97.4 % at ss_cold with 4 hits each, 49.2 % at ff_hot with no hit. With the fix: lowest pulse 100.2 % at tt, 100.1 % at ss_cold and 99.2 % at ff_hot, four hits at each corner (``make signoff``, extracted core); ``csa_gain_db`` 62.5, 64.1 and 60.5 dB (``signoff sim``, extracted core, after the last change of the cascode bias).
+     - ``wake_single`` on the landed design (``signoff sim``, extracted core): lowest pulse 91.7 % at tt and 97.4 % at ss_cold with 4 hits each, 49.2 % at ff_hot with no hit. With the fix: lowest pulse 100.2 % at tt, 100.2 % at ss_cold and 99.4 % at ff_hot, four hits at each corner; ``csa_gain_db`` 62.5, 64.1 and 60.5 dB (CI run at commit 61d5b73, extracted core).
    * - 34
      - Wake, every corner. The cascode gate line is far from its level when RST falls (in power-down its diode runs at 0.1 uA) and needs milliseconds to settle behind its 320 kohm source resistor.
      - high
      - The cascode bias runs at 6.3 uA while awake, with 1500 um of source resistor added in power-down, where it runs at the always-on 0.3 uA, so the line stays near its level and settles in about 1.5 us. RST falls 10 us after PD. Project row ``bias_lines_at_release`` (worst of the load, cascode, load cascode and Mf gate lines at RST falling, at most 5 mV).
-     - ``wake`` on the landed design (extracted core): 117.8 mV at tt, 136.3 mV at ss_cold and 87.8 mV at ff_hot, all on the cascode line. With the fix: 0.83 mV at tt, 2.49 mV at ss_cold and 0.65 mV at ff_hot (``signoff sim``, extracted core), with RST falling 10 us after PD.
+     - ``wake`` on the landed design (extracted core): 117.8 mV at tt, 136.3 mV at ss_cold and 87.8 mV at ff_hot, all on the cascode line. With the fix: 0.83 mV at tt, 2.49 mV at ss_cold and 0.65 mV at ff_hot (CI run at commit 61d5b73, extracted core), with RST falling 10 us after PD.
    * - 35
      - Power-down, every corner. IN sits 0.28 to 0.39 V above its active level, because the input device itself holds it at 0.4 uA.
      - high
      - The input device is cut at its source by a 200/0.15 um switch, and a replica of it (1.5/2.1 um, drain on the input drain node, about 0.6 uA from the always-on sink) holds IN. Project row ``input_hold`` (IN asleep minus IN awake, within 100 mV).
-     - ``wake`` on the landed design (extracted core): 357.6 mV at tt, 324.9 mV at ss_cold and 370.6 mV at ff_hot. With the fix: -26 mV at tt, 0.6 mV at ss_cold and -37 mV at ff_hot (``signoff sim``, extracted core); power-down current 1.37 uA at tt.
+     - ``wake`` on the landed design (extracted core): 357.6 mV at tt, 324.9 mV at ss_cold and 370.6 mV at ff_hot. With the fix: -26 mV at tt, 0.6 mV at ss_cold and -37 mV at ff_hot (CI run at commit 61d5b73, extracted core); power-down current 1.37 uA at tt.
    * - 38
      - CI time. The whole of ``.ci/run`` needed more than 200 CPU-minutes (29 minutes alone on 8 cores, 37 minutes with other simulations beside it), mostly in the 200 trim samples (73 CPU-minutes, one whole-channel transient a sample) and the 24 count runs under mismatch. On a machine with 2 cores it would pass the 2-hour limit.
      - high
@@ -284,7 +284,7 @@ The plan as changed for cases 33 to 39 was reviewed by one reviewer who had no p
      - A fixed wake charge of 15 fC drives the output 0.22 V below its working level at ss_cold and moves the baseline about 4 mV 10 us later.
      - medium
      - No wake charge. The reset level below IN is set by a current into the reset resistor, off in power-down and never switched at release, so the drop follows the corner (0.14 V at ss_cold, 0.24 V at tt, 0.34 V at ff_hot, schematic) and the output starts above its working level at ss_cold.
-     - ``wake`` and ``wake_single`` at every corner: every wake row met at every corner and both leakages, baseline 20 us after PD within 0.25 mV (``signoff sim``, extracted core).
+     - ``wake`` and ``wake_single`` at every corner: every wake row met at every corner and both leakages, baseline 20 us after PD within 0.25 mV (CI run at commit 61d5b73, extracted core).
 
 Review of the proposed wake amplifier
 -------------------------------------
@@ -309,7 +309,7 @@ Before it was built, the reset level below IN, the source switch, the replica ho
      - Output swing during the wake. With the load off the output goes to VDD, then falls near ground when the load returns, and the swing couples into the picoampere Mf gate line.
      - high
      - The Mf replica and its feed are ten units at 1 nA each, so the Mf gate line settles in a few microseconds, and RST falls 10 us after PD. The swing itself remains while RST is high, with the first shaper stage held by its reset gate.
-     - ``wake``: ``bias_lines_at_release``, ``false_hits`` and ``wake_baseline``: ``false_hits`` 0, baseline 20 us after PD within 0.25 mV, worst line error 2.49 mV (``signoff sim``, extracted core).
+     - ``wake``: ``bias_lines_at_release``, ``false_hits`` and ``wake_baseline``: ``false_hits`` 0, baseline 20 us after PD within 0.25 mV, worst line error 2.49 mV (CI run at commit 61d5b73, extracted core).
    * - 47
      - Load gate line at RST falling. The load's own gate (204/8 um) doubles the 10 pF line, so with RST 5 us after PD the line is 18 mV low at tt.
      - medium
@@ -324,7 +324,7 @@ Before it was built, the reset level below IN, the source switch, the replica ho
      - Open-loop gain at the reset level, ff_hot. With the input device at 0.42 to 0.53 V the cascode has 0.11 to 0.21 V at the reset level, and the PMOS side alone gives at most 59.4 dB.
      - high
      - The input device keeps 0.37 V at every corner (the bias current follows the bias's own resistor), and the drop grows with VDD minus the reference's VSG, so the cascode has 0.41 V at ff_hot. The working points then limited the gain, which the larger line capacitors, the 240/3 um load cascode and a 35 mV higher working level brought back (design notes).
-     - ``stability``, ``csa_open_loop_gain``: at least 60.5 dB at every corner and point on the extracted core (``signoff sim``), 60.2 dB at the crossings (``make crossings``, schematic).
+     - ``stability``, ``csa_open_loop_gain``: at least 60.5 dB at every corner and point on the extracted core (CI run at commit 61d5b73), 60.2 dB at the crossings (``make crossings``, schematic).
    * - 50
      - The reset levels of the proposal's table did not follow its own drop, which tracks VDD minus the reference's VSG.
      - low

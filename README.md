@@ -17,40 +17,40 @@ Mitpix is one photon-counting channel of a hybrid X-ray imager with 1 mm pixels,
 
 ## Results
 
-The figures below come from `make signoff` on this machine with the circuit of this commit, except the rows marked (a), which come from `signoff sim` runs of `signoff/mitpix.toml` (extracted core) after the last changes of the circuit (the cascode bias current, the order of the count bench's noise run and the trim DAC's unit current). `.ci/run` repeats every run in a clean clone. In every run the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. Every charge bench reads the test capacitance of the channel itself, so a 1 fC pulse is 1 fC into IN. `doc/results.md` and the datasheet (`doc/datasheet.md`) are from the earlier run at commit 5937a54 and are not regenerated yet. Rows that the specification gives at tt alone say so and why. A row marked open is listed, with its reason, in `signoff/pending`.
+Every figure below is from the sign-off runs `signoff run signoff/core.toml` and `signoff run signoff/mitpix.toml` (`make signoff`) at commit 61d5b73, run by `.ci/run` in a clean clone with an empty HOME. In both runs the drawn core (`csa` and `shaper1`) is simulated from its extracted layout, and the other blocks (`shaper2`, `comparator`, `trim_dac`, `bias`) from their schematics. Every charge bench reads the test capacitance of the channel itself, so a 1 fC pulse is 1 fC into IN. The datasheet (`doc/datasheet.md`, written by `make datasheet` from the same run) gives every figure with its plots and its tag (model, schematic or extracted), and `doc/results.md` every corner and point. Rows that the specification gives at tt alone say so and why. The only open row, in `signoff/pending`, is the trim step over temperature, which has no row of its own yet. The whole of that CI run took 16.8 minutes on 8 cores and 109.0 CPU-minutes (see below).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run and netlist | Status |
 |---|---|---|---|---|---|---|
 | ENC at 1 us, 5 pA (core configuration) | at most 150 e- | 66 e- | 52 e- | 78 e- | `core.toml`, extracted core | met (stretch row of 100 e- met too) |
-| Peaking time (tt only, the ENC row is defined at nominal peaking) | 0.9 to 1.1 us | 1.075 us |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Peaking time (tt only, the ENC row is defined at nominal peaking) | 0.9 to 1.1 us | 1.079 us |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Threshold, trim at mid-code (tt only, VTHR is set there and held) | 0.48 to 0.52 fC | 0.501 fC |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Hits from twenty 1 fC pulses | exactly 20 | 20 | 20 | 20 | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Hits from twenty 0.25 fC pulses | none | 0 | 0 | 0 | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Baseline shift, 1 to 60 pA | at most 5 mV | 2.55 mV | 2.93 mV | 2.23 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Baseline 20 us after PD falls (worse of 1 and 60 pA) (a) | at most 5 mV | 0.11 mV | 0.25 mV | 0.09 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Active power (tt only, as specified) (a) | at most 0.6 mW | 0.380 mW |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Power-down current (tt only, as specified) (a) | at most 2 uA | 1.37 uA |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Charge amplifier phase margin (worse of RST low and high) (a) | at least 60 deg | 89.7 | 105.4 | 83.6 | `mitpix.toml`, extracted core, other blocks schematic | met |
-| First shaper stage phase margin | at least 60 deg | 68.4 | 76.2 | 62.3 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Baseline 20 us after PD falls (worse of 1 and 60 pA) | at most 5 mV | 0.11 mV | 0.25 mV | 0.09 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Active power (tt only, as specified) | at most 0.6 mW | 0.381 mW |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Power-down current (tt only, as specified) | at most 2 uA | 1.37 uA |  |  | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Charge amplifier phase margin (worse of RST low and high) | at least 60 deg | 89.7 | 105.4 | 83.6 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| First shaper stage phase margin | at least 60 deg | 68.4 | 76.2 | 62.2 | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Second shaper stage phase margin | at least 60 deg | 81.9 | 109.5 | 64.0 | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Bias start-up | at most 5 us | 1.26 us | 1.82 us | 0.87 us | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Model peak for 1 fC against the transistors (the specification's row at tt, a project row at every corner) | at most 5 % | 0.73 % | 0.60 % | 0.27 % | `mitpix.toml`, model from block runs against the extracted core | met |
-| Threshold dispersion after trim, 200 mismatch samples (tt only, mismatch is drawn where the threshold is set) (a) | at most 100 e- | 31.8 e- |  |  | `mitpix.toml`, model search on the transfer from the extracted channel and the comparator block | met (stretch row of 60 e- met too) |
-| Trim searches ending at code 0 or 63 (a) | none | 0 of 200 |  |  | `mitpix.toml`, as above | met (final codes 18 to 57) |
-| Smallest trim step, single bits and major carries, no mismatch (a) | at least 0.5 LSB | 0.96 LSB |  |  | `mitpix.toml`, comparator block run (schematic) | met |
-| Model threshold against the transistor pulse search, three mismatch samples (a) | at most 0.5 LSB | 0.03 to 0.26 LSB |  |  | `mitpix.toml`, model and extracted core | met |
+| Bias start-up | at most 5 us | 1.26 us | 1.81 us | 0.86 us | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Model peak for 1 fC against the transistors (the specification's row at tt, a project row at every corner) | at most 5 % | 0.73 % | 0.60 % | 0.28 % | `mitpix.toml`, model from block runs against the extracted core | met |
+| Threshold dispersion after trim, 200 mismatch samples (tt only, mismatch is drawn where the threshold is set) | at most 100 e- | 31.8 e- |  |  | `mitpix.toml`, model search on the transfer from the extracted channel and the comparator block | met (stretch row of 60 e- met too) |
+| Trim searches ending at code 0 or 63 | none | 0 of 200 |  |  | `mitpix.toml`, as above | met (final codes 18 to 57) |
+| Smallest trim step, single bits and major carries, no mismatch | at least 0.5 LSB | 0.96 LSB |  |  | `mitpix.toml`, comparator block run (schematic) | met |
+| Model threshold against the transistor pulse search, three mismatch samples | at most 0.5 LSB | 0.03 to 0.26 LSB |  |  | `mitpix.toml`, model and extracted core | met |
 | Trim logic bench and reset test (Icarus, no corner) | no failure, no X or Z | 0 and 0 |  |  | `mitpix.toml`, RTL against the model | met |
 | Trim logic routed, slow and fast corners, 5 % derate | no violation, slack at least 0 | 0 violations, setup 36.7 ns, hold 0.105 ns |  |  | `mitpix.toml`, ORFS on sky130hd | met |
 | Input minus amplifier output at 1 pA | at least 150 mV | 454 mV | 197 mV | 658 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
 | VBL minus amplifier output at 1 pA | at least 100 mV | 154 mV | 188 mV | 113 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Amplifier open-loop gain at 1 kHz, worst of 1 pA, 160 pA and the reset level (a) | at least 60 dB | 62.5 dB | 64.1 dB | 60.5 dB | `mitpix.toml`, extracted core, other blocks schematic | met |
-| HIT edges during the wake (worse of 1 and 60 pA) (a) | none | 0 | 0 | 0 | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Hits from twenty 1 fC pulses after the wake (worse of 1 and 60 pA) (a) | exactly 20 | 20 | 20 | 20 | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Lowest single 1 fC pulse 0.04 to 1 ms after a wake, 1 pA, against awake | at least 90 % | 100.2 % | 100.1 % | 99.2 % | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Amplifier open-loop gain at 1 kHz, worst of 1 pA, 160 pA and the reset level | at least 60 dB | 62.5 dB | 64.1 dB | 60.5 dB | `mitpix.toml`, extracted core, other blocks schematic | met |
+| HIT edges during the wake (worse of 1 and 60 pA) | none | 0 | 0 | 0 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Hits from twenty 1 fC pulses after the wake (worse of 1 and 60 pA) | exactly 20 | 20 | 20 | 20 | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Lowest single 1 fC pulse 0.04 to 1 ms after a wake, 1 pA, against awake | at least 90 % | 100.2 % | 100.2 % | 99.4 % | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Hits from those four single pulses | exactly 4 | 4 | 4 | 4 | `mitpix.toml`, extracted core, other blocks schematic | met |
-| IN in power-down minus IN awake (a) | within 100 mV | -26 mV | 0.6 mV | -37 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Worst bias line error as RST falls (a) | at most 5 mV | 0.83 mV | 2.49 mV | 0.65 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
-| Power-on settling, PD high | at most 4000 us | 31 us | 79 us | 13 us | `mitpix.toml`, extracted core, other blocks schematic | met |
+| IN in power-down minus IN awake | within 100 mV | -26 mV | 0.6 mV | -37 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Worst bias line error as RST falls | at most 5 mV | 0.83 mV | 2.49 mV | 0.65 mV | `mitpix.toml`, extracted core, other blocks schematic | met |
+| Power-on settling, PD high | at most 4000 us | 30 us | 78 us | 13 us | `mitpix.toml`, extracted core, other blocks schematic | met |
 | Hits under mismatch, 12 samples at tt, both trains in one run (1 fC / 0.25 fC) | exactly 20 / none | 20 to 20 / 0 to 0 | | | `mitpix.toml`, extracted core, other blocks schematic | met |
 
 ## Ports
@@ -86,7 +86,7 @@ HIT stays low while PD or RST is high. Note that Cf holds the reset-level drop (
 
 The project needs `signoff`, the project's sign-off command, together with ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-CI (`.ci/run`) installs its packages, runs `make typical` as a new user would, runs the unit tests, prints `signoff/pending` and runs `make signoff`. It ends with its own CPU time and a table of CPU time by step and bench, which `tools/cpu_usage.py` takes by sampling the processes below it every 0.1 s (a process that ends between two samples loses at most 0.1 s, and the table prints the rest as not attributed). On a clean clone with an empty HOME, the whole of `.ci/run` at commit 5937a54 passed in 16.7 minutes on this machine (8 cores) and used 103.5 CPU-minutes, with 290 unit tests passed, core.toml SIGNOFF PASS and mitpix.toml SIGNOFF OPEN. Two later runs of the same benches on this machine, at commits 73b4e66 and fdacc37, took 98.7 and 113.0 CPU-minutes, so the figure varies by about 10 % from run to run. The largest shares were the `count_pair` bench (33.1 CPU-minutes), the trim bench (32.6), the count bench at the three corners (8.5) and `make typical` (4.8). On a machine with 2 cores the same run would need about 52 minutes of wall time (estimated from the CPU time, not run).
+CI (`.ci/run`) installs its packages, runs `make typical` as a new user would, runs the unit tests, prints `signoff/pending` and runs `make signoff`. It ends with its own CPU time and a table of CPU time by step and bench, which `tools/cpu_usage.py` takes by sampling the processes below it every 0.1 s (a process that ends between two samples loses at most 0.1 s, and the table prints the rest as not attributed). On a clean clone with an empty HOME, the whole of `.ci/run` at commit 61d5b73 passed in 16.8 minutes on this machine (8 cores) and used 109.0 CPU-minutes, with 293 unit tests passed and core.toml and mitpix.toml both SIGNOFF PASS. Earlier runs of the benches on this machine took 98.7 to 113.0 CPU-minutes, so the figure varies by about 10 % from run to run. The largest shares were the trim bench (34.1 CPU-minutes), the `count_pair` bench (32.9), the count bench at the three corners (8.8), the wake bench (5.5) and `make typical` (4.5). On a machine with 2 cores the same run would need about 55 minutes of wall time (estimated from the CPU time, not run).
 
 Two commands set up and exercise a fresh checkout:
 
@@ -103,7 +103,7 @@ Other targets, with their run times on this machine (8 cores):
 |---|---|---|
 | `make netlist` | netlists every xschem cell of `design/` into `build/netlist/` | under 1 s |
 | `make corners` | every bench at every corner of the specification | about 10 minutes (estimated from the bench times of `make signoff`, not timed as a whole) |
-| `make signoff` | draws the core and runs `signoff run` on each configuration in `signoff/` | about 15 minutes and 95 CPU-minutes in the CI run at 5937a54 |
+| `make signoff` | draws the core and runs `signoff run` on each configuration in `signoff/` | about 15 minutes and 104 CPU-minutes in the CI run at 61d5b73 |
 | `make results` | writes `doc/results.md` from the last sign-off run | under 1 s |
 | `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last sign-off run, every figure tagged model, schematic or extracted | about 2 s |
 | `make trim` | the trim search logic against the model in Icarus under its cocotb testbench | about 7 s (14 s in a fresh clone, with the Python environment) |

@@ -10,8 +10,8 @@ Every figure below names its tag and its run. A tag of extracted means that the 
 
 | Configuration | Verdict | Commit | Tag |
 |---|---|---|---|
-| `signoff/mitpix.toml` | OPEN | 5937a54 | extracted (core `csa` and `shaper1` extracted, other blocks schematic) |
-| `signoff/core.toml` | PASS | 5937a54 | extracted (core `csa` and `shaper1` extracted, other blocks schematic) |
+| `signoff/mitpix.toml` | PASS | 61d5b73 | extracted (core `csa` and `shaper1` extracted, other blocks schematic) |
+| `signoff/core.toml` | PASS | 61d5b73 | extracted (core `csa` and `shaper1` extracted, other blocks schematic) |
 
 ## Ports
 
@@ -27,7 +27,7 @@ Every figure below names its tag and its run. A tag of extracted means that the 
 | RST | digital in | keeps the reset switch closed after PD falls |
 | VDD, VSS | supply | 1.7 to 1.9 V |
 
-The benches hold VTHR at 0.91359 V at every corner, which gives the 0.5 fC threshold at tt.
+The benches hold VTHR at 0.9141 V at every corner, which gives the 0.5 fC threshold at tt.
 
 ## Results
 
@@ -35,41 +35,49 @@ Each cell gives the worst value at that corner over the points of the row (such 
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Tag | Run |
 |---|---|---|---|---|---|---|---|
-| ENC at 1 us nominal peaking and 5 pA, by .noise on the extracted core with the rest of the shaper as schematic, divided by the transient gain for exactly 1 fC | at most 150 e- | 70.44 | 56.9 | 83.55 | met | extracted | `signoff/core.toml`, 5937a54 |
-| ENC at 1 us nominal peaking, 5 pA leakage, detector 900 fF; .noise at the shaper output divided by the transient gain for 1 fC | at most 150 e- | 70.44 | 56.9 | 83.55 | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| ENC stretch goal | at most 100 e- | 70.44 | 56.9 | 83.55 | met (stretch) | extracted | `signoff/mitpix.toml`, 5937a54 |
-| peaking time of the shaped 1 fC pulse, nominal | at least 0.9, at most 1.1 us | 1.059 |  |  | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| whole channel, trim at mid-code: smallest test charge that gives a hit | at least 0.48, at most 0.52 fC | 0.4976 |  |  | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| whole channel: twenty 1 fC test pulses at 100 kHz, 60 pA leakage, trim at mid-code, threshold held | at least 20, at most 20 | 20 | 20 | 20 | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| whole channel: twenty 0.25 fC test pulses at 100 kHz, 60 pA leakage, trim at mid-code, threshold held | at most 0 | 0 | 0 | 0 | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| shaper output baseline change as leakage goes from 1 pA to 60 pA | at most 5 mV | 2.556 | 2.928 | 2.232 | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| shaper output baseline 20 us after PD falls, distance from its settled value | at most 5 mV | 0.503 (worst of 2) | 0.4334 (worst of 2) | 1.185 (worst of 2) | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| every source that feeds the channel, active, test pulses at 100 kHz | at most 0.6 mW | 0.3694 |  |  | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| every source that feeds the channel while PD is high | at most 2 uA | 0.892 |  |  | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| charge amplifier loop, detector and next stage attached | at least 60 deg | 73.36 | 89.7 | 90.7 | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| first shaper stage loop, loaded by the second stage | at least 60 deg | 69.93 | 77.77 | 63.69 | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| second shaper stage loop, loaded by the comparator | at least 60 deg | 81.9 | 109.5 | 63.96 | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| bias current within 5% of its final value, worse of a supply ramp and PD falling | at most 5 us | 1.259 | 1.814 | 0.8594 | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| model peak amplitude for 1 fC against the whole channel on transistors | at most 5 % | 1.29 |  |  | met | model | `signoff/mitpix.toml`, 5937a54 |
-| threshold spread after trim over 200 channels, offsets from transistor mismatch, search in the model | at most 100 e- | 24.58 |  |  | met | model | `signoff/mitpix.toml`, 5937a54 |
-| dispersion after trim, stretch goal | at most 60 e- | 24.58 |  |  | met (stretch) | model | `signoff/mitpix.toml`, 5937a54 |
-| self-checking cocotb bench of the trim search around the model | at most 0 | 0 |  |  | met | RTL | `signoff/mitpix.toml`, 5937a54 |
-| outputs after reset that are X or Z | at most 0 | 0 |  |  | met | RTL | `signoff/mitpix.toml`, 5937a54 |
-| detailed-route violations of the trim logic | at most 0 | 0 |  |  | met | routed logic | `signoff/mitpix.toml`, 5937a54 |
-| worst setup slack over the slow and fast corners, 5% derate | at least 0 ns | 36.74 |  |  | met | routed logic | `signoff/mitpix.toml`, 5937a54 |
-| worst hold slack over the slow and fast corners, 5% derate | at least 0 ns | 0.105 |  |  | met | routed logic | `signoff/mitpix.toml`, 5937a54 |
-| IN minus the charge amplifier output at 1 pA, so Mf stays in saturation | at least 150 mV | 516.4 | 256 | 712 | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| VBL minus the charge amplifier output at 1 pA, so the copy of Mf stays in saturation | at least 100 mV | 216 | 245.6 | 167.7 | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| HIT edges from PD falling to 40 us after it, while the reset is released | at most 0 | 0 (worst of 2) | 0 (worst of 2) | 0 (worst of 2) | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| twenty 1 fC pulses sent 40 us after PD falls all count | at least 20, at most 20 | 20 (worst of 2) | 20 (worst of 2) | 19 (worst of 2) | missed, listed as open | extracted | `signoff/mitpix.toml`, 5937a54 |
-| charge amplifier open-loop gain at 1 kHz, real loads, worst of 1 pA, 160 pA and the reset level, so that less than 5 % of the charge stays on the input | at least 60 dB | 54.94 | 58.14 | 34.96 | missed, listed as open | extracted | `signoff/mitpix.toml`, 5937a54 |
-| supply ramp with PD high: always-on reference and Mf gate line within 1 % of their levels, inside the 5 ms run | at most 4000 us | 149.4 | 530.4 | 51.74 | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| twenty 1 fC pulses after the twenty 0.25 fC pulses of the same run, every mismatch sample, trim at mid-code, threshold held | at least 20, at most 20 | 20 (worst of 12) |  |  | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| twenty 0.25 fC pulses at the start of the run, every mismatch sample, trim at mid-code, threshold held | at most 0 | 0 (worst of 12) |  |  | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| channels whose trim search ends at code 0 or 63, so that the trim range may not have reached their threshold | at most 0 | 0 (worst of 200) |  |  | met | model | `signoff/mitpix.toml`, 5937a54 |
-| smallest rise of the threshold per LSB over every single bit and the carries 15 to 16 and 31 to 32, without mismatch | at least 0.5 | 0.971 |  |  | met | model | `signoff/mitpix.toml`, 5937a54 |
-| model threshold at mid-code (DC trip level, pulse gain and the comparator's dynamic offset) against the pulse search on transistors, in LSB of the trim; half an LSB is the resolution of the trim itself | at most 0.5 | 0.264 (worst of 3) |  |  | met | extracted | `signoff/mitpix.toml`, 5937a54 |
-| model peak for 1 fC against the whole-channel transient at every corner; the specification holds it at tt (model_agreement) | at most 5 | 1.29 | 1.025 | 0.968 | met | model | `signoff/mitpix.toml`, 5937a54 |
+| ENC at 1 us nominal peaking and 5 pA, by .noise on the extracted core with the rest of the shaper as schematic, divided by the transient gain for exactly 1 fC | at most 150 e- | 65.76 | 52.4 | 78.36 | met | extracted | `signoff/core.toml`, 61d5b73 |
+| ENC at 1 us nominal peaking, 5 pA leakage, detector 900 fF; .noise at the shaper output divided by the transient gain for 1 fC | at most 150 e- | 65.76 | 52.4 | 78.36 | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| ENC stretch goal | at most 100 e- | 65.76 | 52.4 | 78.36 | met (stretch) | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| peaking time of the shaped 1 fC pulse, nominal | at least 0.9, at most 1.1 us | 1.079 |  |  | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| whole channel, trim at mid-code: smallest test charge that gives a hit | at least 0.48, at most 0.52 fC | 0.5015 |  |  | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| whole channel: twenty 1 fC test pulses at 100 kHz, 60 pA leakage, trim at mid-code, threshold held | at least 20, at most 20 | 20 | 20 | 20 | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| whole channel: twenty 0.25 fC test pulses at 100 kHz, 60 pA leakage, trim at mid-code, threshold held | at most 0 | 0 | 0 | 0 | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| shaper output baseline change as leakage goes from 1 pA to 60 pA | at most 5 mV | 2.552 | 2.929 | 2.226 | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| shaper output baseline 20 us after PD falls, distance from its settled value | at most 5 mV | 0.1074 (worst of 2) | 0.2502 (worst of 2) | 0.0945 (worst of 2) | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| every source that feeds the channel, active, test pulses at 100 kHz | at most 0.6 mW | 0.3812 |  |  | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| every source that feeds the channel while PD is high | at most 2 uA | 1.37 |  |  | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| charge amplifier loop, detector and next stage attached | at least 60 deg | 89.71 | 105.4 | 83.64 | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| first shaper stage loop, loaded by the second stage | at least 60 deg | 68.43 | 76.21 | 62.24 | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| second shaper stage loop, loaded by the comparator | at least 60 deg | 81.9 | 109.5 | 63.96 | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| bias current within 5% of its final value, worse of a supply ramp and PD falling | at most 5 us | 1.26 | 1.811 | 0.8636 | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| model peak amplitude for 1 fC against the whole channel on transistors | at most 5 % | 0.73 |  |  | met | model | `signoff/mitpix.toml`, 61d5b73 |
+| threshold spread after trim over 200 channels, offsets from transistor mismatch, search in the model | at most 100 e- | 31.76 |  |  | met | model | `signoff/mitpix.toml`, 61d5b73 |
+| dispersion after trim, stretch goal | at most 60 e- | 31.76 |  |  | met (stretch) | model | `signoff/mitpix.toml`, 61d5b73 |
+| self-checking cocotb bench of the trim search around the model | at most 0 | 0 |  |  | met | RTL | `signoff/mitpix.toml`, 61d5b73 |
+| outputs after reset that are X or Z | at most 0 | 0 |  |  | met | RTL | `signoff/mitpix.toml`, 61d5b73 |
+| detailed-route violations of the trim logic | at most 0 | 0 |  |  | met | routed logic | `signoff/mitpix.toml`, 61d5b73 |
+| worst setup slack over the slow and fast corners, 5% derate | at least 0 ns | 36.74 |  |  | met | routed logic | `signoff/mitpix.toml`, 61d5b73 |
+| worst hold slack over the slow and fast corners, 5% derate | at least 0 ns | 0.105 |  |  | met | routed logic | `signoff/mitpix.toml`, 61d5b73 |
+| IN minus the charge amplifier output at 1 pA, so Mf stays in saturation | at least 150 mV | 453.7 | 197.3 | 657.9 | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| VBL minus the charge amplifier output at 1 pA, so the copy of Mf stays in saturation | at least 100 mV | 154 | 188.4 | 113.6 | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| HIT edges from PD falling to 40 us after it, while the reset is released | at most 0 | 0 (worst of 2) | 0 (worst of 2) | 0 (worst of 2) | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| twenty 1 fC pulses sent 40 us after PD falls all count | at least 20, at most 20 | 20 (worst of 2) | 20 (worst of 2) | 20 (worst of 2) | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| lowest height at the comparator input of single 1 fC pulses 0.04, 0.25, 0.5 and 1 ms after PD falls, 1 pA, against the height of the same pulse awake | at least 90 % | 100.2 | 100.2 | 99.36 | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| the four single 1 fC pulses after a wake at 1 pA all count, with no other HIT from 30 us after PD falls | at least 4, at most 4 | 4 | 4 | 4 | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| IN in power-down minus IN awake, so that a wake moves little charge through the detector | at least -100, at most 100 mV | -26.47 (worst of 2) | 0.6403 (worst of 2) | -36.7 (worst of 2) | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| worst error of the load, cascode, load cascode and Mf gate lines against their awake levels as RST falls | at most 5 mV | 0.8266 (worst of 2) | 2.488 (worst of 2) | 0.6486 (worst of 2) | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| charge amplifier open-loop gain at 1 kHz, real loads, worst of 1 pA, 160 pA and the reset level, so that less than 5 % of the charge stays on the input | at least 60 dB | 62.52 | 64.14 | 60.48 | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| supply ramp with PD high: always-on reference and Mf gate line within 1 % of their levels, inside the 5 ms run | at most 4000 us | 30.3 | 78.33 | 13.32 | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| twenty 1 fC pulses after the twenty 0.25 fC pulses of the same run, every mismatch sample, trim at mid-code, threshold held | at least 20, at most 20 | 20 (worst of 12) |  |  | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| twenty 0.25 fC pulses at the start of the run, every mismatch sample, trim at mid-code, threshold held | at most 0 | 0 (worst of 12) |  |  | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| channels whose trim search ends at code 0 or 63, so that the trim range may not have reached their threshold | at most 0 | 0 (worst of 200) |  |  | met | model | `signoff/mitpix.toml`, 61d5b73 |
+| smallest rise of the threshold per LSB over every single bit and the carries 15 to 16 and 31 to 32, without mismatch | at least 0.5 | 0.963 |  |  | met | model | `signoff/mitpix.toml`, 61d5b73 |
+| model threshold at mid-code (DC trip level, pulse gain and the comparator's dynamic offset) against the pulse search on transistors, in LSB of the trim; half an LSB is the resolution of the trim itself | at most 0.5 | 0.258 (worst of 3) |  |  | met | extracted | `signoff/mitpix.toml`, 61d5b73 |
+| model peak for 1 fC against the whole-channel transient at every corner; the specification holds it at tt (model_agreement) | at most 5 | 0.73 | 0.597 | 0.28 | met | model | `signoff/mitpix.toml`, 61d5b73 |
+
+Note that signoff reported an operating point that converged only by ngspice's transient fallback in these runs, so their small-signal and operating-point figures are not to be trusted:
+
+- bench count_pair: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 
 ## Pulse shape
 
@@ -77,7 +85,7 @@ A 1 fC test pulse is injected through TP at 2 us, with the step of TP sized by t
 
 ![Shaped 1 fC pulse at each corner](datasheet/pulse.png)
 
-*Shaped 1 fC pulse at each corner. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 5937a54.*
+*Shaped 1 fC pulse at each corner. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 61d5b73.*
 
 ## Noise
 
@@ -85,11 +93,11 @@ The equivalent noise charge is the output noise at the comparator input from `.n
 
 | Corner | ENC, core run (e- rms) | ENC, channel run (e- rms) | Limit |
 |---|---|---|---|
-| tt | 70.44 | 70.44 | at most 150 e- |
-| ss_cold | 56.9 | 56.9 | at most 150 e- |
-| ff_hot | 83.55 | 83.55 | at most 150 e- |
+| tt | 65.76 | 65.76 | at most 150 e- |
+| ss_cold | 52.4 | 52.4 | at most 150 e- |
+| ff_hot | 78.36 | 78.36 | at most 150 e- |
 
-Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Runs: `signoff/core.toml`, tt, ss_cold, ff_hot, commit 5937a54 and `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 5937a54.
+Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Runs: `signoff/core.toml`, tt, ss_cold, ff_hot, commit 61d5b73 and `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 61d5b73.
 
 ## Gain and threshold
 
@@ -97,13 +105,13 @@ The gain is the peak of the shaped 1 fC pulse above the baseline at the comparat
 
 | Corner | Gain (mV/fC) | Peaking time (us) | Threshold (fC) | Threshold (e-) | Threshold above baseline (mV) |
 |---|---|---|---|---|---|
-| tt | 22.36 | 1.059 | 0.498 | 3106 | 11.12 |
-| ss_cold | 20.74 | 1.246 | not measured |  |  |
-| ff_hot | 23.81 | 0.893 | not measured |  |  |
+| tt | 23.16 | 1.079 | 0.501 | 3130 | 11.61 |
+| ss_cold | 21.19 | 1.245 | not measured |  |  |
+| ff_hot | 25.18 | 0.889 | not measured |  |  |
 
-At tt the trim moves the threshold from 0.138 fC (861 e-) at code 0 to 0.846 fC (5278 e-) at code 63. One fC is 6241.5 e-.
+At tt the trim moves the threshold from 0.045 fC (282 e-) at code 0 to 0.938 fC (5857 e-) at code 63. One fC is 6241.5 e-.
 
-Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 5937a54.
+Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 61d5b73.
 
 ## Test capacitance
 
@@ -111,11 +119,11 @@ TP drives one 3.4 um MIM unit, whose value follows the capacitor corner. Each ch
 
 | Corner | Test capacitance (fF) | TP step for 1 fC (mV) |
 |---|---|---|
-| tt | 26.99 | 37.0 |
+| tt | 27.00 | 37.0 |
 | ss_cold | 31.42 | 31.8 |
-| ff_hot | 23.03 | 43.4 |
+| ff_hot | 23.04 | 43.4 |
 
-Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, noise bench, commit 5937a54.
+Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, noise bench, commit 61d5b73.
 
 ## Threshold dispersion and trim
 
@@ -123,29 +131,29 @@ In each of 200 mismatch samples at tt the baseline at the comparator input comes
 
 |  | Mean (e-) | Dispersion (e- rms) | Limit |
 |---|---|---|---|
-| Before trim, code 32 | 3064 | 600.9 |  |
-| After trim | 3084 | 24.5 | at most 100 e- (stretch: at most 60 e-) |
+| Before trim, code 32 | 3112 | 559.1 |  |
+| After trim | 3072 | 31.7 | at most 100 e- (stretch: at most 60 e-) |
 
 0 of 200 samples end at code 0 or 63.
 
 ![Threshold dispersion before and after trim](datasheet/dispersion.png)
 
-*Threshold dispersion before and after trim. Tag: model, searching on the DC transfer of the extracted channel. Run: `signoff/mitpix.toml`, tt, 200 mismatch samples, commit 5937a54.*
+*Threshold dispersion before and after trim. Tag: model, searching on the DC transfer of the extracted channel. Run: `signoff/mitpix.toml`, tt, 200 mismatch samples, commit 61d5b73.*
 
-The trim DAC adds (code - 32) times one LSB at the comparator input, so mid-code adds no offset. Without mismatch one LSB is 0.246 mV at tt (69 e-). The table gives the steps of the transfer without mismatch in LSB.
+The trim DAC adds (code - 32) times one LSB at the comparator input, so mid-code adds no offset. Without mismatch one LSB is 0.325 mV at tt (87 e-). The table gives the steps of the transfer without mismatch in LSB.
 
 | Step | Size (LSB) |
 |---|---|
-| bit 0 | 0.971 |
-| bit 1 | 1.005 |
-| bit 2 | 0.992 |
-| bit 3 | 1.005 |
-| 15 to 16 | 0.989 |
-| 31 to 32 | 0.985 |
+| bit 0 | 1.017 |
+| bit 1 | 1.021 |
+| bit 2 | 1.010 |
+| bit 3 | 1.010 |
+| 15 to 16 | 0.963 |
+| 31 to 32 | 1.003 |
 
 ![Trim DAC transfer](datasheet/dac_transfer.png)
 
-*Trim DAC transfer. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, 200 mismatch samples, commit 5937a54.*
+*Trim DAC transfer. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, 200 mismatch samples, commit 61d5b73.*
 
 ## Baseline against leakage
 
@@ -153,11 +161,11 @@ The shaper output is read at DC for each leakage current. The copy of the feedba
 
 ![Baseline against leakage](datasheet/baseline.png)
 
-*Baseline against leakage. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 5937a54.*
+*Baseline against leakage. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 61d5b73.*
 
 | Corner | Baseline at 1 pA (V) | Shift from 1 to 60 pA (mV) |
 |---|---|---|
-| tt | 0.9001 | 2.56 |
+| tt | 0.9001 | 2.55 |
 | ss_cold | 0.8999 | 2.93 |
 | ff_hot | 0.9003 | 2.23 |
 
@@ -167,36 +175,36 @@ Active power counts every source that feeds the channel, with test pulses at 100
 
 | Figure | tt | Limit |
 |---|---|---|
-| Active power (mW) | 0.369 | at most 0.6 mW |
-| Power-down current (uA) | 0.89 | at most 2 uA |
+| Active power (mW) | 0.381 | at most 0.6 mW |
+| Power-down current (uA) | 1.37 | at most 2 uA |
 
-Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, commit 5937a54.
+Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, commit 61d5b73.
 
 ## Wake sequence
 
-Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, the input is held, and the replica of the feedback MOSFET stays biased from the always-on reference. To wake the channel, drive PD low at t0 and RST low at t0 + 5 us. HIT stays low while PD or RST is high, and the shaper output must be within 5 mV of its settled value by t0 + 20 us. After the supply first comes up with PD high, wait for the power-on settling time before the first wake.
+Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, the input device is cut off at its source, a small replica of it holds IN near its active level, and the cascode bias and the replica of the feedback MOSFET stay biased from the always-on reference. To wake the channel, drive PD low at t0 and RST low at t0 + 10 us (at most t0 + 15 us). While RST is high a current into the reset resistor sets the amplifier output about 0.25 V below IN, and Cf holds that drop when RST falls, so the amplifier keeps its full gain while its output walks to its working level. HIT stays low while PD or RST is high, and the shaper output is within 5 mV of its settled value by t0 + 20 us. After the supply first comes up with PD high, wait for the power-on settling time before the first wake.
 
 ![Wake sequence](datasheet/wake.png)
 
-*Wake sequence. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, 60 pA, commit 5937a54.*
+*Wake sequence. Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, 60 pA, commit 61d5b73.*
 
-In this run RST falls 5.00 us after PD, and the first HIT rises 40.5 us after PD, on the first test pulse.
+In this run RST falls 10.00 us after PD, and the first HIT rises 40.5 us after PD, on the first test pulse.
 
 | Corner | Leakage | Baseline error at t0 + 20 us (mV) | HIT edges from t0 to t0 + 40 us | Hits from twenty 1 fC pulses |
 |---|---|---|---|---|
-| tt | 1pA | 0.11 | 0 | 20 |
-| tt | 60pA | 0.50 | 0 | 20 |
-| ss_cold | 1pA | 0.04 | 0 | 20 |
-| ss_cold | 60pA | 0.43 | 0 | 20 |
-| ff_hot | 1pA | 0.11 | 0 | 19 |
-| ff_hot | 60pA | 1.18 | 0 | 20 |
+| tt | 1pA | 0.00 | 0 | 20 |
+| tt | 60pA | 0.11 | 0 | 20 |
+| ss_cold | 1pA | 0.01 | 0 | 20 |
+| ss_cold | 60pA | 0.25 | 0 | 20 |
+| ff_hot | 1pA | 0.01 | 0 | 20 |
+| ff_hot | 60pA | 0.09 | 0 | 20 |
 
 | Timing | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | Bias start-up (us) | 1.26 | 1.81 | 0.86 | at most 5 us |
-| Power-on settling, PD high (us) | 149 | 530 | 52 | at most 4000 us |
+| Power-on settling, PD high (us) | 30 | 78 | 13 | at most 4000 us |
 
-Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 5937a54.
+Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 61d5b73.
 
 ## Stability
 
@@ -204,12 +212,12 @@ Each loop is broken with its real loads attached. The charge amplifier margin is
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Charge amplifier phase margin (deg) | 73.4 | 89.7 | 90.7 | at least 60 deg |
-| First shaper stage phase margin (deg) | 69.9 | 77.8 | 63.7 | at least 60 deg |
+| Charge amplifier phase margin (deg) | 89.7 | 105.4 | 83.6 | at least 60 deg |
+| First shaper stage phase margin (deg) | 68.4 | 76.2 | 62.2 | at least 60 deg |
 | Second shaper stage phase margin (deg) | 81.9 | 109.5 | 64.0 | at least 60 deg |
-| Charge amplifier open-loop gain at 1 kHz (dB) | 54.9 | 58.1 | 35.0 | at least 60 dB |
+| Charge amplifier open-loop gain at 1 kHz (dB) | 62.5 | 64.1 | 60.5 | at least 60 dB |
 
-Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 5937a54.
+Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 61d5b73.
 
 ## Model
 
@@ -217,26 +225,26 @@ The Python model carries gain, time constants, noise, baseline, offsets and HIT 
 
 | Corner | Model peak (mV) | Transistor peak (mV) | Error (%) | Limit |
 |---|---|---|---|---|
-| tt | 22.07 | 22.35 | -1.29 | at most 5 % |
-| ss_cold | 20.52 | 20.74 | -1.02 |  |
-| ff_hot | 23.60 | 23.83 | -0.97 |  |
+| tt | 22.99 | 23.16 | -0.73 | at most 5 % |
+| ss_cold | 21.07 | 21.19 | -0.60 |  |
+| ff_hot | 25.12 | 25.19 | -0.28 |  |
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `cinj_ff` | 26.99 | 31.42 | 23.03 |
-| `delay_fall_us` | 0.07744 | 0.08244 | 0.09958 |
-| `delay_rise_us` | 0.06774 | 0.05575 | 0.05678 |
-| `dynamic_offset_mv` | 0.1406 | 0.08225 | 0.1859 |
-| `front_fit_residual` | 0.01813 | 0.01496 | 0.02024 |
-| `front_gain_ohm` | 4.005e+07 | 4.435e+07 | 3.446e+07 |
-| `hysteresis_mv` | 2.561 | 1.843 | 3.24 |
-| `shaper_fit_residual` | 0.02673 | 0.05566 | 0.01922 |
+| `cinj_ff` | 27 | 31.42 | 23.04 |
+| `delay_fall_us` | 0.0916 | 0.07274 | 0.1009 |
+| `delay_rise_us` | 0.06768 | 0.06339 | 0.05639 |
+| `dynamic_offset_mv` | 0.1374 | 0.088 | 0.1785 |
+| `front_fit_residual` | 0.01242 | 0.008752 | 0.01417 |
+| `front_gain_ohm` | 4.158e+07 | 4.538e+07 | 3.659e+07 |
+| `hysteresis_mv` | 2.552 | 1.837 | 3.235 |
+| `shaper_fit_residual` | 0.02672 | 0.05567 | 0.01922 |
 | `shaper_gain` | 0.9981 | 0.9815 | 0.9966 |
 | `spare_unit_ff` | 25.2 | 29.63 | 21.25 |
 
 ![Model against transistors](datasheet/model.png)
 
-*Model against transistors. Tag: model (dashed) against extracted (solid). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 5937a54.*
+*Model against transistors. Tag: model (dashed) against extracted (solid). Run: `signoff/mitpix.toml`, tt, ss_cold, ff_hot, commit 61d5b73.*
 
 ## Layout
 
