@@ -224,7 +224,7 @@ In `signoff/mitpix.toml` the core is listed with its layout in place of `csa` an
 | Path | Contents |
 |---|---|
 | `design/` | xschem leaf cells (`csa`, `shaper1`, `shaper2`, `comparator`, `trim_dac`, `bias`) and the SPICE levels above them (`core.spice`, `channel.spice`) |
-| `benches/` | ngspice decks, their shared environment `common.inc`, `channel_env.inc` and the noise sizing of the two count decks `count_noise.inc`, the waveform measurements `measure.py` and `transfer.py`, the command benches `fit_model.py` (model) and `trim.py` (trim), the noise grouping `noise_shares.py` and the crossing-corner configuration `crossings.toml` |
+| `benches/` | ngspice decks, their shared environment `common.inc`, `channel_env.inc` and the noise sizing of the two count decks `count_noise.inc` and the test-capacitance run of the two wake decks `wake_cinj.inc`, the waveform measurements `measure.py` and `transfer.py`, the command benches `fit_model.py` (model) and `trim.py` (trim), the noise grouping `noise_shares.py` and the crossing-corner configuration `crossings.toml` |
 | `signoff/` | the locked limits, the project configuration and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `layout/` | the Magic Tcl script of the drawn core |
