@@ -330,4 +330,9 @@ Before it was built, the reset level below IN, the source switch, the replica ho
      - low
      - The notes and the README give the drop from the run: 0.14, 0.24 and 0.34 V at ss_cold, tt and ff_hot (schematic).
      - ``stability`` prints IN and the output at the reset level at every corner.
+   * - 51
+     - PD low during the supply ramp leaves the amplifier off and HIT high, and VTHR was stated without its leakage.
+     - medium
+     - README and datasheet require PD high during the ramp and name 60 pA for the threshold.
+     - Not run yet.
 

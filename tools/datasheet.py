@@ -742,7 +742,8 @@ def ports(sheet, readme, bench_environment):
     vthr = bench_parameter(bench_environment, "vthr_level")
     sheet.add("## Ports", "", *port_table(readme), "",
               f"The benches hold VTHR at {vthr:g} V at every corner, which gives the 0.5 fC "
-              "threshold at tt.", "")
+              "threshold at tt and 60 pA. The baseline falls with the leakage (see Baseline "
+              "against leakage), so at lower leakage the same VTHR gives a higher threshold.", "")
 
 
 def results(sheet, rows):
@@ -821,9 +822,9 @@ def gain_and_threshold(sheet, noise):
     code63_fc = one_figure(log, "threshold_code63_fc")
     sheet.add("## Gain and threshold", "",
               "The gain is the peak of the shaped 1 fC pulse above the baseline at the comparator "
-              "input. The threshold is the smallest test charge that gives a hit at tt with the "
-              "trim at mid-code (32). VTHR is held at the same level at the other corners, where "
-              "the threshold is not measured.", "")
+              "input. The threshold is the smallest test charge that gives a hit at tt and 60 pA "
+              "with the trim at mid-code (32). VTHR is held at the same level at the other "
+              "corners, where the threshold is not measured.", "")
     rows = []
     for corner in CORNERS:
         gain = noise[corner]["gain_mv"]
@@ -985,9 +986,11 @@ def wake(sheet):
               "into the reset resistor sets the amplifier output about 0.25 V below IN, and Cf "
               "holds that drop when RST falls, so the amplifier keeps its full gain while its "
               "output walks to its working level. HIT stays low while PD or RST is high, and "
-              "the shaper output is within 5 mV of its settled value by t0 + 20 us. After the "
-              "supply first comes up with PD high, wait for the power-on settling time before "
-              "the first wake.", "")
+              "the shaper output is within 5 mV of its settled value by t0 + 20 us. Hold PD high "
+              "while the supply comes up, and wait for the power-on settling time before the "
+              "first wake. If the supply comes up with PD low, the charge amplifier does not "
+              "start and HIT stays high until PD has been raised and the channel woken as "
+              "above.", "")
     t0 = timing["pd_fall"]
     figure, panels = new_figure(4, 1, sharex=True)
     t_us = [(t - t0) * 1e6 for t in timing["times"]]

@@ -67,7 +67,7 @@ Every figure below is from the sign-off runs `signoff run signoff/core.toml` and
 | RST | digital in | keeps the reset switch closed after PD falls |
 | VDD, VSS | supply | 1.7 to 1.9 V |
 
-The benches set VTHR to 0.91410 V, which gives the 0.5 fC threshold at tt, and hold it at every corner. Each charge bench reads the test capacitance of the channel itself, as the ratio at 100 kHz of the response at the comparator input to TP and to a current into IN. On the extracted core it is 7 % larger than the kit's MIM unit alone (see the design notes), and the same holds for Cf and its copies.
+The benches set VTHR to 0.91410 V, which gives the 0.5 fC threshold at tt and 60 pA, and hold it at every corner. The baseline falls with the leakage (see Baseline against leakage in the datasheet), so at lower leakage the same VTHR gives a higher threshold. Each charge bench reads the test capacitance of the channel itself, as the ratio at 100 kHz of the response at the comparator input to TP and to a current into IN. On the extracted core it is 7 % larger than the kit's MIM unit alone (see the design notes), and the same holds for Cf and its copies.
 
 ## Wake sequence
 
@@ -80,7 +80,7 @@ Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, 
 | t0 + 10 us | RST falls; Cf keeps the drop, and the output walks down to its working level as the leakage charges Cf (milliseconds at 1 pA) while the amplifier keeps at least 60 dB |
 | t0 + 20 us | the shaper baseline is within 5 mV of its settled value, and every pulse reaches its awake height |
 
-HIT stays low while PD or RST is high. Note that Cf holds the reset-level drop (about 6 fC) when RST falls, which the output then works off at the leakage current; the copy delivers 20 times the input current throughout, so the shaper baseline is not moved by it. After the supply first comes up with PD high, allow the power-on settling time of the table before the first wake.
+HIT stays low while PD or RST is high. Note that Cf holds the reset-level drop (about 6 fC) when RST falls, which the output then works off at the leakage current; the copy delivers 20 times the input current throughout, so the shaper baseline is not moved by it. Hold PD high while the supply comes up, and allow the power-on settling time of the table before the first wake. If the supply comes up with PD low, the charge amplifier does not start and HIT stays high until PD has been raised and the channel woken as above.
 
 ## Using the project
 

@@ -27,7 +27,7 @@ Every figure below names its tag and its run. A tag of extracted means that the 
 | RST | digital in | keeps the reset switch closed after PD falls |
 | VDD, VSS | supply | 1.7 to 1.9 V |
 
-The benches hold VTHR at 0.9141 V at every corner, which gives the 0.5 fC threshold at tt.
+The benches hold VTHR at 0.9141 V at every corner, which gives the 0.5 fC threshold at tt and 60 pA. The baseline falls with the leakage (see Baseline against leakage), so at lower leakage the same VTHR gives a higher threshold.
 
 ## Results
 
@@ -101,7 +101,7 @@ Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run
 
 ## Gain and threshold
 
-The gain is the peak of the shaped 1 fC pulse above the baseline at the comparator input. The threshold is the smallest test charge that gives a hit at tt with the trim at mid-code (32). VTHR is held at the same level at the other corners, where the threshold is not measured.
+The gain is the peak of the shaped 1 fC pulse above the baseline at the comparator input. The threshold is the smallest test charge that gives a hit at tt and 60 pA with the trim at mid-code (32). VTHR is held at the same level at the other corners, where the threshold is not measured.
 
 | Corner | Gain (mV/fC) | Peaking time (us) | Threshold (fC) | Threshold (e-) | Threshold above baseline (mV) |
 |---|---|---|---|---|---|
@@ -182,7 +182,7 @@ Tag: extracted (core `csa` and `shaper1` extracted, other blocks schematic). Run
 
 ## Wake sequence
 
-Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, the input device is cut off at its source, a small replica of it holds IN near its active level, and the cascode bias and the replica of the feedback MOSFET stay biased from the always-on reference. To wake the channel, drive PD low at t0 and RST low at t0 + 10 us (at most t0 + 15 us). While RST is high a current into the reset resistor sets the amplifier output about 0.25 V below IN, and Cf holds that drop when RST falls, so the amplifier keeps its full gain while its output walks to its working level. HIT stays low while PD or RST is high, and the shaper output is within 5 mV of its settled value by t0 + 20 us. After the supply first comes up with PD high, wait for the power-on settling time before the first wake.
+Hold PD and RST high while the channel sleeps. The reset switch then shorts Cf, the input device is cut off at its source, a small replica of it holds IN near its active level, and the cascode bias and the replica of the feedback MOSFET stay biased from the always-on reference. To wake the channel, drive PD low at t0 and RST low at t0 + 10 us (at most t0 + 15 us). While RST is high a current into the reset resistor sets the amplifier output about 0.25 V below IN, and Cf holds that drop when RST falls, so the amplifier keeps its full gain while its output walks to its working level. HIT stays low while PD or RST is high, and the shaper output is within 5 mV of its settled value by t0 + 20 us. Hold PD high while the supply comes up, and wait for the power-on settling time before the first wake. If the supply comes up with PD low, the charge amplifier does not start and HIT stays high until PD has been raised and the channel woken as above.
 
 ![Wake sequence](datasheet/wake.png)
 
